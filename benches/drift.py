@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""hulrc drift: the loop at -40, 27 and 85 C at the code trimmed at 27 C."""
+
+from concurrent.futures import ThreadPoolExecutor
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hulrc import loop, measure, sim  # noqa: E402
+
+TEMPERATURES = (-40.0, 27.0, 85.0)
+
+
+def tag(temp):
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
+def main():
+    corner = sim.Corner()
+
+    _, code, grid = loop.trimmed(corner)
+    print(f"trim_code = {code}")
+    print(f"grid_code = {grid}")
+
+    def one(temp):
+        blocks = loop.block_values(corner, temp)
+        return loop.run_near_lock(corner, grid, blocks, f"drift_{tag(temp)}", temp=temp)
+
+    # the three temperatures run side by side, each in its own folder
+    with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
+        results = dict(zip(TEMPERATURES, pool.map(one, TEMPERATURES)))
+
+    frequency = {}
+    for temp, result in results.items():
+        frequency[temp] = result["locked_hz"]
+        print(f"locked_mhz_{tag(temp)} = {result['locked_hz'] / 1e6:.6f}")
+        print(f"settle_error_pct_{tag(temp)} = {result['lock_error_pct']:.5f}")
+        print(f"cpu_s_{tag(temp)} = {result['cpu_s']:.1f}")
+
+    cold, room, hot = (frequency[temp] for temp in TEMPERATURES)
+    print(f"drift_cold_pct = {measure.error_pct(cold, room):.4f}")
+    print(f"drift_hot_pct = {measure.error_pct(hot, room):.4f}")
+    print(f"drift_pct = {measure.drift_pct(cold, room, hot):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, ValueError, OSError) as failure:
+        print(f"drift bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

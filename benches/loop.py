@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""hulrc loop from power-up at the grid code nearest the trimmed code."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hulrc import loop, measure, sim  # noqa: E402
+
+
+def main():
+    corner = sim.Corner()
+
+    blocks, code, grid = loop.trimmed(corner)
+    loop.report("block_", {"r_out_kohm": blocks.r_out / 1e3, "r_in_kohm": blocks.r_in / 1e3,
+                           "c_s_pf": blocks.c_s * 1e12, "c_f_pf": blocks.c_f * 1e12, "v_ref_v": blocks.v_ref})
+    print(f"trim_code = {code}")
+    print(f"grid_code = {grid}")
+
+    result = loop.run_loop(corner, grid)
+    print(f"locked_mhz = {result['locked_hz'] / 1e6:.6f}")
+    print(f"freq_error_pct = {measure.error_pct(result['locked_hz']):.4f}")
+    print(f"lock_error_pct = {result['lock_error_pct']:.5f}")
+    if result["settle_s"] is None:
+        print("the last windows are not settled within 0.1%")
+    else:
+        print(f"settle_us = {result['settle_s'] * 1e6:.3f}")
+    print(f"idd_ua = {result['idd_ua']:.3f}")
+    print(f"vf_min_v = {result['vf_min_v']:.4f}")
+    print(f"vc_v = {result['vc_v']:.4f}")
+    print(f"min_period_ns = {result['min_period_ns']:.3f}")
+    print(f"cpu_s = {result['cpu_s']:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, ValueError, OSError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

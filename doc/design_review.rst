@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only
+the specification and the plan. They worked concrete cases through it at the
+worst corner and reported the faults they could show. A second review of the
+plan added cases 9 to 11. The table keeps each case, how bad it was, what the
+design does about it, and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - R_REF of single-material segments (R1 rsil, R2 rppd, R3 rhigh) drifts
+       0.53 to 0.9% at slow -40 C and fast 85 C once trimmed, because the
+       trimmed share of R2 moves by about 0.17 between process corners.
+     - serious
+     - R1 and R2 are both rppd with rhigh in series, in the same proportion,
+       so the temperature coefficient does not depend on the code. The rppd
+       is cut into short units whose contact heads carry a fixed negative
+       coefficient that does not spread with the sheet corner, which keeps
+       the coefficient flat across corners too. R3 is a small rsil strip.
+     - ``drift`` bench at every corner; ``rref.sp`` prints the groups over
+       temperature
+   * - 2
+     - The drift-optimal single-material split needs R2 of 1.2 to 1.3 times
+       R_REF, so one 256-code step is 7.6 to 27% of frequency, the fast
+       corner's trimmed code has no upper grid code, and v_f collapses when
+       R2 is shorted.
+     - serious
+     - R1 is about 37 kOhm and R2 about 29 kOhm, so one grid step is about
+       3.5% of frequency and v_f stays above 0.13 V.
+     - ``loop`` prints the trimmed and grid codes and the lowest v_f
+   * - 3
+     - With C_F = 3.5 C_S the steady-v_f law f = 2/(3 R C_S) is 9.7% high,
+       because each capacitor delivers charge set by v_f at the end of its
+       phase. Every capacitance on v_f is part of the law.
+     - serious
+     - The trim uses the per-period law with C_S and C_F measured on the
+       transistors at the same corner, OTA input and R_REF switches included.
+     - ``tests/test_trim.py`` (the 14.44 MHz case); ``function_typ`` row
+   * - 4
+     - The dump switch carries current for the whole phase, so its error is
+       linear in R_on (2.4% at R_on C_S = 10 ns, -1% from 1.08 to 1.32 V).
+     - serious
+     - Dump switch 3/0.2 um, 782 Ohm at the slow corner; plate parasitics
+       0.29% of C_S.
+     - ``supply`` and ``drift`` benches; ``sc.sp``
+   * - 5
+     - 1 mV of systematic OTA offset alone moves frequency 0.09% from 1.08 to
+       1.32 V, nearly the whole supply row.
+     - serious
+     - Systematic offset held to 0.3 mV at every corner and printed by
+       ``ota_noise``.
+     - ``supply`` row; ``ota_noise`` prints ``offset_sys_mv``
+   * - 6
+     - The loop partly follows the R2 bitstream, so periods with R2 in last
+       longer and the mean frequency shifts 0.13 to 0.2%, moving with VCO
+       gain and OTA gm.
+     - serious
+     - VCO V-to-I and OTA gm are set by resistors. The model that steps the
+       loop period by period is not built yet.
+     - ``drift`` and ``supply`` rows; the model is pending
+   * - 7
+     - 27 loop runs of 30 us would take 81 to 135 minutes of CPU.
+     - serious
+     - Only ``loop`` and ``startup`` run 30 us from power-up. ``drift`` and
+       ``supply`` start near lock.
+     - CPU time of one loop run and CI wall time, in the README
+   * - 8
+     - Headroom above the PMOS input pair at ss, -40 C, 1.08 V with the input
+       at 0.37 V could not be shown from the plan.
+     - minor
+     - The OTA bench prints the tail headroom at every corner.
+     - ``ota_noise`` prints ``headroom_mv``
+   * - 9
+     - An OTA offset of sigma 2 mV is trimmed out at one supply only, and a
+       die with 2 mV moves 0.18% from 1.08 to 1.32 V, so more than half of
+       all dies would miss the supply row. The supply bench runs without
+       mismatch.
+     - serious
+     - Chopping the OTA in step with clk_sc removes the offset. It changes
+       the OTA's input and output and must come before the core is drawn.
+       Not built yet.
+     - open, listed in ``signoff/pending``
+   * - 10
+     - In lock the loop follows the R2 bitstream, and single clk_out periods
+       come out up to about 15% short, while every row takes the mean over
+       16 modulator clocks. Logic closed at 62.5 ns could fail.
+     - serious
+     - The loop bench prints the shortest locked clk_out period
+       (``min_period_ns``), and the ports table gives the period that the
+       user's logic must meet.
+     - ``loop`` at every corner
+   * - 11
+     - While rst_n is low the divider stops, v_f decays, the OTA drives v_c
+       to the top rail and clk_out runs at the VCO's top frequency, above
+       32 MHz, until the loop has pulled in again after release.
+     - serious
+     - The ports table states the clk_out frequency during reset and the
+       time to relock from the top rail, which the startup bench measures
+       (``settle_us``). The user must gate clk_out until then.
+     - ``startup`` at every corner

@@ -1,0 +1,1 @@
+"""hulrc measurement, trim and simulation helpers."""

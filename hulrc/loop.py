@@ -1,0 +1,251 @@
+"""Block runs, trim and loop runs shared by the loop benches."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from hulrc import measure, sim, trim
+
+LEVELS = ("spice/hulrc_core.spice", "spice/hulrc_top.spice")
+COSIM = sim.ROOT / "build" / "cosim" / "hulrc_dsm_cosim.so"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+AC_HZ = 100e3
+
+
+def run_folder(corner, name):
+    """A folder of its own for one ngspice run, with the kit's compiled models loaded."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi '{kit / model}'" for model in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+BLOCKS_DECK = """* hulrc block values for the trim
+{includes}
+.param vdd={vdd}
+vdd vdd 0 {{vdd}}
+vsel sel_source 0 {{vdd}}
+rsel sel_source sel 1k
+vlow low_source 0 0
+rlow low_source low 1k
+
+* V_REF
+xvref vdd 0 v_ref hulrc_vref
+
+* R_REF with R2 shorted and in circuit, v_f held at VDD/4
+vout r_out 0 {{vdd/4}}
+xrout vdd 0 r_out sel low sel hulrc_rref
+vin r_in 0 {{vdd/4}}
+xrin vdd 0 r_in sel sel sel hulrc_rref
+
+* capacitance on v_f with one switched capacitor on it, then with none
+vphi phi_source 0 {{vdd}}
+rphi phi_source phi 1k
+vdump dump 0 dc {{vdd/4}} ac 1
+xcdump vdd 0 phi 0 0 phi v_ref dump vc_dump hulrc_core
+xrdump vdd 0 dump sel low sel hulrc_rref
+xwdump dump 0 cparasitic c={{wire_vf}}
+vhold hold 0 dc {{vdd/4}} ac 1
+xchold vdd 0 0 phi 0 phi v_ref hold vc_hold hulrc_core
+xrhold vdd 0 hold sel low sel hulrc_rref
+xwhold hold 0 cparasitic c={{wire_vf}}
+
+.control
+option temp={temp}
+op
+let value_r_out = v(r_out) / (-i(vout))
+let value_r_in = v(r_in) / (-i(vin))
+let value_v_ref = v(v_ref)
+echo "block_r_out = $&value_r_out"
+echo "block_r_in = $&value_r_in"
+echo "block_v_ref = $&value_v_ref"
+ac lin 1 {ac} {ac}
+let value_c_dump = imag(-i(vdump)) / (2 * pi * {ac})
+let value_c_hold = imag(-i(vhold)) / (2 * pi * {ac})
+echo "block_c_dump = $&value_c_dump"
+echo "block_c_hold = $&value_c_hold"
+.endc
+.end
+"""
+
+
+def block_values(corner, temp=None, vdd=None):
+    """R_REF states, V_REF and the capacitances on v_f, from one run at this corner."""
+    temp = corner.temp if temp is None else temp
+    vdd = corner.vdd if vdd is None else vdd
+    deck = BLOCKS_DECK.format(includes=corner.includes(*LEVELS), vdd=vdd, temp=temp, ac=AC_HZ)
+    name = f"blocks_{temp:g}_{vdd:g}".replace("-", "m")
+    text, _ = sim.run(run_folder(corner, name), name, deck, timeout=600)
+    names = ["block_r_out", "block_r_in", "block_v_ref", "block_c_dump", "block_c_hold"]
+    value = sim.figures(text, names)
+    return trim.Blocks(r_out=value["block_r_out"], r_in=value["block_r_in"],
+                       c_s=value["block_c_dump"] - value["block_c_hold"], c_f=value["block_c_hold"],
+                       vdd=vdd, v_ref=value["block_v_ref"])
+
+
+LOOP_DECK = """* hulrc loop from power-up
+{includes}
+.param vdd={vdd}
+.model hulrc_dsm_cosim d_cosim simulation="{cosim}" delay=10p
+
+* supplies: the IP, and the clock load apart so that idd is the IP's alone
+vdd vdd 0 {supply}
+vload vload 0 {supply}
+
+* pins through 1 kOhm
+vrst rst_source 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
+rrst rst_source rst_n 1k
+{trim_pins}
+rsel1 vdd sel_r1 1k
+rsel3 vdd sel_r3 1k
+
+xtop vdd 0 rst_n {trim_nodes} sel_r1 sel_r3 clk_out hulrc_top
+
+* clk_out load: one sg13g2_buf_4 and 20 fF of wire
+xload load_out clk_out vload 0 sg13g2_buf_4
+xwire clk_out 0 cparasitic c=20f
+cload load_out 0 20f
+{initial}
+.control
+option temp={temp}
+save v(xtop.clk_sc) v(clk_out) v(xtop.v_f) v(xtop.v_c) i(vdd)
+tran 0.5n {stop} {uic}
+meas tran idd_avg avg i(vdd) from={idd_from} to={idd_to}
+meas tran vf_min min v(xtop.v_f) from={settle} to={stop}
+meas tran vc_end find v(xtop.v_c) at={idd_to}
+echo "loop_idd_avg = $&idd_avg"
+echo "loop_vf_min = $&vf_min"
+echo "loop_vc_end = $&vc_end"
+wrdata edges.txt v(xtop.clk_sc) v(clk_out)
+.endc
+.end
+"""
+
+
+# ramp: 1 us from 0 V; step: every node starts at 0 V but those set by .ic;
+# steady: the operating point at full supply, with .ic holding the nodes it names
+SUPPLY = {"ramp": "pwl(0 0 1u {vdd})", "step": "dc {vdd}", "steady": "dc {vdd}"}
+
+
+def trim_pins(code):
+    """One 1 kOhm resistor per trim pin, to vdd for a one and to ground for a zero."""
+    lines = []
+    for bit in range(11, -1, -1):
+        rail = "vdd" if (code >> bit) & 1 else "0"
+        lines.append(f"rtrim{bit} {rail} trim{bit} 1k")
+    return "\n".join(lines)
+
+
+def run_loop(corner, code, name="loop", stop=30e-6, settle=12e-6, reference_end=28e-6,
+             temp=None, vdd=None, initial="", start="ramp", release=1.5e-6):
+    """One loop run at a fixed code; the figures of the run."""
+    if not COSIM.exists():
+        raise sim.SimulationError(f"{COSIM} is missing: run make cosim")
+    temp = corner.temp if temp is None else temp
+    vdd = corner.vdd if vdd is None else vdd
+    deck = LOOP_DECK.format(
+        includes=corner.includes(*LEVELS), vdd=vdd, cosim=COSIM, release=release, release_end=release + 20e-9,
+        supply=SUPPLY[start], uic="uic" if start == "step" else "",
+        trim_pins=trim_pins(code), trim_nodes=" ".join(f"trim{bit}" for bit in range(11, -1, -1)),
+        initial=initial, temp=temp, stop=stop, settle=settle,
+        idd_from=reference_end - 4e-6, idd_to=reference_end)
+    folder = run_folder(corner, name)
+    text, cpu = sim.run(folder, name, deck)
+    value = sim.figures(text, ["loop_idd_avg", "loop_vf_min", "loop_vc_end"])
+
+    columns = measure.read_columns(folder / "edges.txt", ["clk_sc", "clk_out"])
+    half = vdd / 2
+    sc_edges = measure.crossings(columns["time"], columns["clk_sc"], half)
+    out_edges = measure.crossings(columns["time"], columns["clk_out"], half)
+    locked, lock_error = measure.lock_error(sc_edges, settle, reference_end)
+    try:
+        settled = measure.settle_time(sc_edges, reference_end)
+    except ValueError:
+        settled = None
+    return {
+        "settle_s": settled,
+        "locked_hz": locked,
+        "lock_error_pct": lock_error,
+        "idd_ua": -value["loop_idd_avg"] * 1e6,
+        "vf_min_v": value["loop_vf_min"],
+        "vc_v": value["loop_vc_end"],
+        "min_period_ns": measure.shortest_period(out_edges, settle) * 1e9,
+        "cpu_s": cpu,
+    }
+
+
+def trimmed(corner, temp=27.0, vdd=None):
+    """Block values at 27 C, the trimmed code on the per-period law and its grid code."""
+    blocks = block_values(corner, temp, vdd)
+    code = trim.trim(blocks)
+    return blocks, code, trim.grid_code(code)
+
+
+def report(prefix, values):
+    for key, value in values.items():
+        print(f"{prefix}{key} = {value:.6g}")
+
+
+VCO_DECK = """* hulrc VCO law on a slow control ramp
+{includes}
+.param vdd={vdd}
+vdd vdd 0 dc {{vdd}}
+vcontrol control 0 pwl(0 {low} 0.5u {low} {stop} {high})
+rcontrol control v_c 10k
+xvco vdd 0 v_c clk hulrc_vco
+xdiv vdd 0 clk 0 clk_sc hulrc_div4
+xload load_out clk vdd 0 sg13g2_buf_4
+xwire clk 0 cparasitic c=20f
+cload load_out 0 20f
+.control
+option temp={temp}
+save v(clk) v(v_c)
+tran 0.2n {stop}
+wrdata vco.txt v(clk) v(v_c)
+.endc
+.end
+"""
+
+
+def vco_control(corner, frequency, temp=None, vdd=None, low=0.3, high=None, stop=6e-6):
+    """Control voltage at which the VCO runs at `frequency`, from one slow ramp of v_c."""
+    temp = corner.temp if temp is None else temp
+    vdd = corner.vdd if vdd is None else vdd
+    high = vdd - 0.2 if high is None else high
+    deck = VCO_DECK.format(includes=corner.includes(*LEVELS), vdd=vdd, temp=temp, low=low, high=high, stop=stop)
+    name = f"vco_{temp:g}_{vdd:g}".replace("-", "m")
+    folder = run_folder(corner, name)
+    sim.run(folder, name, deck, timeout=900)
+    columns = measure.read_columns(folder / "vco.txt", ["clk", "v_c"])
+    edges = measure.crossings(columns["time"], columns["clk"], vdd / 2)
+    edges = edges[edges > 0.6e-6]
+    if edges.size < 10:
+        raise sim.SimulationError(f"{name}: the VCO gave {edges.size} edges on the ramp")
+    middle = (edges[1:] + edges[:-1]) / 2
+    law = 1.0 / np.diff(edges)
+    control = np.interp(middle, columns["time"], columns["v_c"])
+    if not (law.min() < frequency < law.max()):
+        raise sim.SimulationError(f"{name}: {frequency:g} Hz is outside {law.min():g} to {law.max():g} Hz")
+    above = np.nonzero(law >= frequency)[0][0]
+    return float(np.interp(frequency, law[above - 1:above + 1], control[above - 1:above + 1]))
+
+
+def start_nodes(v_c, v_f):
+    """.ic for v_c and v_f, held while the operating point is found."""
+    return f".ic v(xtop.v_c)={v_c:.4f} v(xtop.v_f)={v_f:.4f}"
+
+
+def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=12e-6, settle=6e-6):
+    """A loop run that starts with v_c and v_f near their locked values."""
+    temp = corner.temp if temp is None else temp
+    vdd = corner.vdd if vdd is None else vdd
+    expected = trim.locked_frequency(code, blocks)
+    v_c = vco_control(corner, expected, temp, vdd)
+    initial = start_nodes(v_c, blocks.v_ref)
+    result = run_loop(corner, code, name=name, stop=stop, settle=settle, reference_end=stop,
+                      temp=temp, vdd=vdd, initial=initial, start="steady", release=20e-9)
+    result["v_c_start"] = v_c
+    return result

@@ -1,0 +1,131 @@
+"""Frequency windows, lock, drift and supply figures from simulated clock edges."""
+
+import numpy as np
+
+TARGET_HZ = 16e6
+DIVIDE = 4
+WINDOW_CLOCKS = 16
+
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level, linearly interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ValueError("time and value must be equal 1-D arrays of two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not monotonic")
+
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def window_frequencies(sc_edges, clocks=WINDOW_CLOCKS, divide=DIVIDE):
+    """Mean output frequency over every run of `clocks` modulator periods.
+
+    sc_edges are the rising edges of the divided clock. Window k runs from edge k
+    to edge k + clocks and holds clocks * divide output periods.
+    """
+    edges = np.asarray(sc_edges, dtype=float)
+    if edges.ndim != 1 or edges.size <= clocks:
+        raise ValueError(f"need more than {clocks} modulator edges, got {edges.size}")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges are not strictly increasing")
+    starts = edges[:-clocks]
+    ends = edges[clocks:]
+    return starts, ends, clocks * divide / (ends - starts)
+
+
+def reference_window(sc_edges, end_time, clocks=WINDOW_CLOCKS, divide=DIVIDE):
+    """Frequency of the window whose last edge is the last one at or before end_time."""
+    starts, ends, freqs = window_frequencies(sc_edges, clocks, divide)
+    index = np.nonzero(ends <= end_time)[0]
+    if index.size == 0:
+        raise ValueError(f"no complete window ends by {end_time:g} s")
+    last = index[-1]
+    if end_time - ends[last] > (ends[last] - starts[last]) / clocks * 1.5:
+        raise ValueError(f"the record has no modulator edge near {end_time:g} s")
+    return freqs[last]
+
+
+def lock_error(sc_edges, settle=12e-6, reference_end=28e-6, clocks=WINDOW_CLOCKS, divide=DIVIDE):
+    """Locked frequency and the worst window deviation from it, in percent.
+
+    Every window that starts at or after `settle` and is complete in the record
+    is compared with the window ending at `reference_end`.
+    """
+    starts, ends, freqs = window_frequencies(sc_edges, clocks, divide)
+    reference = reference_window(sc_edges, reference_end, clocks, divide)
+    late = starts >= settle
+    if not np.any(late):
+        raise ValueError(f"no complete window starts after {settle:g} s")
+    deviation = (freqs[late] - reference) / reference * 100.0
+    return reference, float(np.max(np.abs(deviation)))
+
+
+def settle_time(sc_edges, reference_end=28e-6, limit_pct=0.1, clocks=WINDOW_CLOCKS, divide=DIVIDE):
+    """Start of the first window from which every later window is within limit_pct of the reference."""
+    starts, ends, freqs = window_frequencies(sc_edges, clocks, divide)
+    reference = reference_window(sc_edges, reference_end, clocks, divide)
+    outside = np.nonzero(np.abs(freqs - reference) / reference * 100.0 > limit_pct)[0]
+    if outside.size == 0:
+        return float(starts[0])
+    if outside[-1] + 1 >= starts.size:
+        raise ValueError("the last window is not settled")
+    return float(starts[outside[-1] + 1])
+
+
+def error_pct(frequency, target=TARGET_HZ):
+    """Frequency against its target, in percent."""
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise ValueError(f"frequency {frequency!r} is not a positive number")
+    return (frequency - target) / target * 100.0
+
+
+def drift_pct(cold, room, hot):
+    """The larger of the cold and hot deviations from the room value, signed, in percent."""
+    deviations = [error_pct(cold, room), error_pct(hot, room)]
+    return max(deviations, key=abs)
+
+
+def supply_change_pct(low, high):
+    """Frequency at the high supply against the low one, in percent."""
+    return error_pct(high, low)
+
+
+def shortest_period(out_edges, start):
+    """Shortest output period that begins at or after start."""
+    edges = np.asarray(out_edges, dtype=float)
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        raise ValueError(f"fewer than two output edges after {start:g} s")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise ValueError("edges are not strictly increasing")
+    return float(periods.min())
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file into arrays, one per name, sharing the first time column.
+
+    wrdata writes a time and value column for every vector, so the file must hold
+    exactly 2 * len(names) columns.
+    """
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise ValueError(f"{path}: expected {2 * len(names)} columns, found {data.shape[1]}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: holds a value that is not finite")
+    columns = {"time": data[:, 0]}
+    for position, name in enumerate(names):
+        columns[name] = data[:, 2 * position + 1]
+    return columns
