@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only
-the specification and the plan. They worked concrete cases through it at the
-worst corner and reported the faults they could show. A second review of the
+Before any circuit was drawn, the plan was worked through concrete cases at
+the worst corner, from the specification and the plan alone, and every fault
+that could be shown with a failing case was recorded. A second pass over the
 plan added cases 9 to 11. The table keeps each case, how bad it was, what the
 design does about it, and the run or test that covers it.
 

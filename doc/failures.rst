@@ -4,6 +4,68 @@ Design failures
 Each failure met while designing hulrc, with its cause and the fix. Figures
 are from schematic runs at the corner named.
 
+Loop
+----
+
+Kit cells wired output first
+   The kit's buffers list their output first (``X A VDD VSS``). The clk_out
+   load and the R2 driver were first wired input first, so the load's buf_4
+   drove clk_out and the VCO's output sat at 0.13 V (a fight), and the ring
+   looked stuck. Both instances now follow the kit's port order.
+
+OTA came up slowly after power-up
+   In the first loop runs v_c stayed near 0 V for 5 to 8 us after the supply
+   ramp, and up to 20 us at ss. The start-up kick biased the tails within
+   100 ns, but the 0.5 uA sink replica took microseconds to charge the sink
+   gates, so the tails filled the fold nodes to 0.93 V and pushed the input
+   pair into triode. The replica now runs at 2 uA and a follower from the
+   start-up node precharges the sink gate. v_c now crosses vdd/2 within 2.6 us
+   of a 1 us ramp at every corner.
+
+Gear integration three times slower
+   The loop ran at about 100 s of CPU per microsecond with gear and reltol of
+   1e-4, and at about 35 s with the default trapezoidal rule and reltol of
+   1e-3. Runs at reltol 2e-3 and 3e-3 stopped early on time step, so the loop
+   decks keep the defaults.
+
+Near-lock runs held in reset
+   The first near-lock runs kept rst_n low for 1.5 us like the power-up run.
+   With the divider stopped, v_f decayed and the OTA drove v_c to the rail,
+   so the run started at 70 MHz instead of near lock. Near-lock runs now
+   release rst_n at 20 ns.
+
+VCO and phases
+--------------
+
+Ring far too fast
+   With device capacitance only (about 1 fF a node) the ring ran at about
+   550 MHz. A 6.6 fF cap_cmim on each ring node sets the frequency per uA.
+
+V-to-I transistor in triode
+   A 37 kOhm trial resistor gave 8 uA and pushed M1 into triode. R1 is now
+   about 104 kOhm with a 2/1 um PMOS diode.
+
+Tuning range too narrow with a wide M1
+   A 10/1 um M1 had too little V_GS, so ff at 85 C ran well above 8 MHz at
+   v_c = 0.25 V. M1 is now 1/2 um.
+
+ss missed 32 MHz
+   With 8.6 fF a node the ring reached exactly 32.0 MHz at vdd - 0.25 V at
+   ss. 6.6 fF gives 38.3 MHz.
+
+Time step too small with the divider flop on clk
+   The VCO bench stopped at tt and ss with the flop as load. The VCO and
+   phases benches use gear with reltol of 1e-4 and a 0.2 ns largest step,
+   which gives the same period as a 0.1 ns step to 0.02%.
+
+Phases bench operating point failed at ss
+   The flops and cross-coupled NOR gates gave no operating point at ss. The
+   bench ramps both supplies over 40 ns and runs with uic.
+
+Tuning curve off by 15% in the VCO bench
+   The step source of the gain run left +30 mV on v_c in the other runs. The
+   step is now a parameter that is zero outside the gain run.
+
 R_REF
 -----
 
@@ -83,3 +145,35 @@ Pole from the PMOS loads
 Resistor mismatch dominated the offset
    Offset sigma was 1.0 mV at first. Wider sink, tail and load resistors
    brought it to 0.6 mV.
+
+Noise over the limit
+   The first OTA read 32.2 uV at tt and 33.7 uV at ff, set by thermal noise
+   of the sink resistors, the degeneration resistor and the tails. Gm was
+   raised from 20 to 25 uS with C_int from 6.7 to 8.1 pF, so the loop gain
+   is unchanged, and the tails now drop 0.19 V across their resistors.
+   Noise is now 26.6 uV at tt and 28.0 uV at ff.
+
+Resistor sinks
+   Replacing the NMOS sinks by rppd to ground took noise to 82 uV, because
+   the boosters' own noise at the fold node became sink current. The sinks
+   stay MOS.
+
+Gm compressed at ss after the current rose
+   With the larger currents MP1 ran short of V_SD at ss -40 C, and Gm fell
+   1.3 to 3.8% for low inn. A lower cascode bias (540 kOhm) and a wider MPC
+   brought it to -0.86%.
+
+Systematic offset at ff
+   Lowering the cascode bias put MPC1 in triode at ff and the offset rose to
+   0.29 to 0.32 mV. A longer MP with more V_SG and a wider MC brought it to
+   0.22 mV.
+
+Mismatch draw moved by netlist order
+   Adding the precharge follower in the middle of the netlist shifted every
+   later device's mismatch draw and the offset sigma read 0.58 mV instead of
+   0.50 mV. The device is netlisted last.
+
+Capacitor inner node under uic
+   cap_cmim puts 55 mOhm in series with its plate. Under uic an .ic on v_c
+   alone left the inner node at 0 V, which pulled v_c down at once. The
+   startup bench sets both.

@@ -125,9 +125,8 @@ wrdata edges.txt v(xtop.clk_sc) v(clk_out)
 """
 
 
-# ramp: 1 us from 0 V; step: every node starts at 0 V but those set by .ic;
-# steady: the operating point at full supply, with .ic holding the nodes it names
-SUPPLY = {"ramp": "pwl(0 0 1u {vdd})", "step": "dc {vdd}", "steady": "dc {vdd}"}
+# ramp: 1 us from 0 V; step: every node starts at 0 V but those set by .ic
+SUPPLY = {"ramp": "pwl(0 0 1u {vdd})", "step": "dc {vdd}"}
 
 
 def trim_pins(code):
@@ -233,9 +232,15 @@ def vco_control(corner, frequency, temp=None, vdd=None, low=0.3, high=None, stop
     return float(np.interp(frequency, law[above - 1:above + 1], control[above - 1:above + 1]))
 
 
-def start_nodes(v_c, v_f):
-    """.ic for v_c and v_f, held while the operating point is found."""
-    return f".ic v(xtop.v_c)={v_c:.4f} v(xtop.v_f)={v_f:.4f}"
+def start_nodes(v_c, v_f, vdd):
+    """.ic for a supply step that starts v_c and v_f near lock.
+
+    cap_cmim puts 55 mOhm in series with its plate, so the inner nodes of C_int
+    and C_F are set too. One ring node starts high: noise does that in silicon,
+    and from an even start the simulated ring would sit at its balance point.
+    """
+    return (f".ic v(xtop.v_c)={v_c:.4f} v(xtop.xcore.xota.xci.1)={v_c:.4f}"
+            f" v(xtop.v_f)={v_f:.4f} v(xtop.xcore.xsc.xc3.1)={v_f:.4f} v(xtop.xvco.ring1)={vdd}")
 
 
 def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=12e-6, settle=6e-6):
@@ -244,8 +249,8 @@ def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=12e-6, s
     vdd = corner.vdd if vdd is None else vdd
     expected = trim.locked_frequency(code, blocks)
     v_c = vco_control(corner, expected, temp, vdd)
-    initial = start_nodes(v_c, blocks.v_ref)
+    initial = start_nodes(v_c, blocks.v_ref, vdd)
     result = run_loop(corner, code, name=name, stop=stop, settle=settle, reference_end=stop,
-                      temp=temp, vdd=vdd, initial=initial, start="steady", release=20e-9)
+                      temp=temp, vdd=vdd, initial=initial, start="step", release=20e-9)
     result["v_c_start"] = v_c
     return result
