@@ -45,8 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError, OSError) as failure:
-        print(f"drift bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    loop.bench("drift", main)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hulrc import loop, measure, sim  # noqa: E402
+from hulrc import loop, sim  # noqa: E402
 
 
 def main():
@@ -19,13 +19,7 @@ def main():
     print(f"grid_code = {grid}")
 
     result = loop.run_loop(corner, grid)
-    print(f"locked_mhz = {result['locked_hz'] / 1e6:.6f}")
-    print(f"freq_error_pct = {measure.error_pct(result['locked_hz']):.4f}")
-    print(f"lock_error_pct = {result['lock_error_pct']:.5f}")
-    if result["settle_s"] is None:
-        print("the last windows are not settled within 0.1%")
-    else:
-        print(f"settle_us = {result['settle_s'] * 1e6:.3f}")
+    loop.report_lock(result)
     print(f"idd_ua = {result['idd_ua']:.3f}")
     print(f"vf_min_v = {result['vf_min_v']:.4f}")
     print(f"vc_v = {result['vc_v']:.4f}")
@@ -34,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError, OSError) as failure:
-        print(f"loop bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    loop.bench("loop", main)

@@ -41,8 +41,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError, OSError) as failure:
-        print(f"supply bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    loop.bench("supply", main)

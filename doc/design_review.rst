@@ -35,7 +35,8 @@ design does about it, and the run or test that covers it.
        R2 is shorted.
      - serious
      - R1 is about 37 kOhm and R2 about 29 kOhm, so one grid step is about
-       3.5% of frequency and v_f stays above 0.13 V.
+       3.5% of frequency. The lowest v_f in lock is 0.10 V at typ and fast
+       and 0.16 V at slow, a little under the plan's 0.13 V at two corners.
      - ``loop`` prints the trimmed and grid codes and the lowest v_f
    * - 3
      - With C_F = 3.5 C_S the steady-v_f law f = 2/(3 R C_S) is 9.7% high,
@@ -71,7 +72,9 @@ design does about it, and the run or test that covers it.
      - 27 loop runs of 30 us would take 81 to 135 minutes of CPU.
      - serious
      - Only ``loop`` and ``startup`` run 30 us from power-up. ``drift`` and
-       ``supply`` start near lock.
+       ``supply`` start near lock and run 12 us, side by side. One 30 us loop
+       run takes about 1030 s of CPU, and the whole CI run 36 minutes on
+       8 cores.
      - CPU time of one loop run and CI wall time, in the README
    * - 8
      - Headroom above the PMOS input pair at ss, -40 C, 1.08 V with the input

@@ -98,8 +98,17 @@ Switched capacitor
 ------------------
 
 Dump switch loaded the plate
-   The first 4 um dump switch put 2.9 fF on the plate, 0.39% of C_S. It is
-   now 3/0.2 um, and the charge PMOS 0.3 um, for 2.1 fF (0.29%).
+   The first 4 um dump switch put 2.9 fF on the plate, 0.39% of C_S. It was
+   cut to 3/0.2 um, and the charge PMOS to 0.3 um, for 2.1 fF (0.29%).
+
+Supply row missed at ss and ff
+   The loop moves -0.101% from 1.08 to 1.32 V at ss and at ff (27 C), against
+   0.1%, and -0.052% at tt. Two changes were tried at all or some corners.
+   Doubling the dump switch to 6/0.2 um (381 Ohm at ss) gave -0.068% at ss
+   and -0.017% at tt but -0.110% at ff, where its larger plate junctions
+   count more than its on-resistance. Doubling the R2 switches to 80 um gave
+   -0.095% at ss. Neither meets the row at every corner, so the 3/0.2 um dump
+   switch stays and the row is open.
 
 OTA
 ---

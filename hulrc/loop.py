@@ -2,6 +2,7 @@
 
 import os
 from pathlib import Path
+import sys
 
 import numpy as np
 
@@ -186,6 +187,26 @@ def trimmed(corner, temp=27.0, vdd=None):
 def report(prefix, values):
     for key, value in values.items():
         print(f"{prefix}{key} = {value:.6g}")
+
+
+def report_lock(result):
+    """The locked frequency, its error and how it settled, as the loop benches print them."""
+    print(f"locked_mhz = {result['locked_hz'] / 1e6:.6f}")
+    print(f"freq_error_pct = {measure.error_pct(result['locked_hz']):.4f}")
+    print(f"lock_error_pct = {result['lock_error_pct']:.5f}")
+    if result["settle_s"] is None:
+        print("the last windows are not settled within 0.1%")
+    else:
+        print(f"settle_us = {result['settle_s'] * 1e6:.3f}")
+
+
+def bench(name, main):
+    """Run a bench's main; a failed run exits non-zero with its reason."""
+    try:
+        main()
+    except (sim.SimulationError, ValueError, OSError) as failure:
+        print(f"{name} bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
 
 
 VCO_DECK = """* hulrc VCO law on a slow control ramp

@@ -33,12 +33,44 @@ same supply.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), run by
-`signoff sim signoff/hulrc.toml BENCH --corner CORNER` or by the CI's
-`signoff run`. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
--40 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
+Every figure below is from the schematic, since no block is drawn yet. The
+corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap wcs)
+and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
-RESULTS_TABLE
+Figures are from the CI run of `signoff run signoff/hulrc.toml` on this
+commit's design (schematic; the table is also written to
+`build/signoff/hulrc/spec/table.md`). Loop runs use the grid code nearest the
+code trimmed at 27 C: 2304 at typ, 768 at slow and 3584 at fast.
+
+| row | limit | typ | slow | fast | status |
+|---|---|---|---|---|---|
+| function_typ, function: locked frequency against 16 MHz (%) | ±3 | +1.108 | +1.843 | +0.610 | met |
+| lock: worst window from 12 us against the one ending at 28 us (%) | 0.1 | 0.0006 | 0.0097 | 0.0038 | met |
+| startup: the same with v_c starting at vdd (%) | 0.1 | 0.0057 | 0.0154 | 0.0013 | met |
+| drift: -40 C and 85 C against 27 C, fixed code (%) | ±0.5 | -0.263 | -0.223 | -0.263 | met, schematic only |
+| supply: 1.32 V against 1.08 V, 27 C (%) | ±0.1 | -0.052 | -0.101 | -0.101 | open |
+| ota_noise: 10 Hz to 100 kHz, input-referred (uVrms) | 30 | 26.6 | 24.4 | 27.9 | met, schematic only |
+| freq_noise: estimate from the OTA's .noise (ppm) | reported | 118 | 120 | 113 | stretch |
+| ota_offset: sigma of 30 seeds (mV) | 2 | 0.50 | | | met, schematic only |
+| supply_current at 1.2 V (uA) | 100 | 44.8 | | | met |
+
+Other figures printed by the same run:
+
+| figure | typ | slow | fast | bench |
+|---|---|---|---|---|
+| locked frequency (MHz) | 16.177 | 16.295 | 16.098 | loop |
+| time to stay within 0.1%, from power-up (us) | 4.4 | 5.6 | 6.3 | loop |
+| time to stay within 0.1%, from v_c at vdd (us) | 4.5 | 6.2 | 5.5 | startup |
+| shortest clk_out period after 12 us (ns) | 56.0 | 55.6 | 47.3 | loop |
+| lowest v_f after 12 us (V) | 0.101 | 0.158 | 0.101 | loop |
+| OTA systematic offset (mV) | 0.028 | 0.013 | 0.219 | ota_noise |
+| OTA input pair headroom (mV) | 182 | 43 | 333 | ota_noise |
+| OTA Gm (uS) | 24.6 | 23.1 | 26.3 | ota_noise |
+| CPU time of one 30 us loop run (s) | 1030 | 1017 | 1029 | loop |
+
+The whole CI run took 36 minutes on 8 cores (about 250 minutes of CPU). The
+model, the trim confirmation and the modulator's own benches and flow are not
+built yet, so those rows are open.
 
 The rows that are not met, and every part of the specification that is not
 built yet, are listed in `signoff/pending`, which CI prints.
@@ -71,7 +103,15 @@ modulator runs in ngspice through d_cosim with a library that Verilator builds
 | rst_n | input | active-low reset of the divider and the modulator |
 | trim[11:0] | input | R2 code, static after trim |
 | sel_r1, sel_r3 | input | segment selects, 1 = in circuit, held at 1 |
-| clk_out | output | 16 MHz |
+| clk_out | output | 16 MHz mean over 16 modulator clocks; single periods are as short as 47.3 ns (fast corner), so logic on clk_out must close at 47 ns |
+
+While rst_n is low the divider stops, v_f decays and the OTA drives v_c to the
+top rail, so clk_out runs at the VCO's top frequency (74 MHz at typ and 87 MHz
+at fast, from the VCO bench `benches/vco.sp`). After release the loop pulls in
+from the rail. The startup bench starts from a supply step with v_c at vdd
+and releases rst_n at 1.5 us, and the loop stays within 0.1% of its final
+frequency from 3.0 us (typ), 4.7 us (slow) and 4.0 us (fast) after the
+release. Logic on clk_out must be held off until then.
 
 ## Trim
 
