@@ -73,7 +73,7 @@ design does about it, and the run or test that covers it.
      - serious
      - Only ``loop`` and ``startup`` run 30 us from power-up. ``drift`` and
        ``supply`` start near lock and run 12 us, side by side. One 30 us loop
-       run takes about 1030 s of CPU, and the whole CI run 36 minutes on
+       run takes about 1100 s of CPU, and the whole CI run 35 minutes on
        8 cores.
      - CPU time of one loop run and CI wall time, in the README
    * - 8

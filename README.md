@@ -66,9 +66,10 @@ Other figures printed by the same run:
 | OTA systematic offset (mV) | 0.028 | 0.013 | 0.219 | ota_noise |
 | OTA input pair headroom (mV) | 182 | 43 | 333 | ota_noise |
 | OTA Gm (uS) | 24.6 | 23.1 | 26.3 | ota_noise |
-| CPU time of one 30 us loop run (s) | 1030 | 1017 | 1029 | loop |
+| CPU time of one 30 us loop run (s) | 1096 | 1086 | 1105 | loop |
 
-The whole CI run took 36 minutes on 8 cores (about 250 minutes of CPU). The
+The whole CI run took 35 minutes on 8 cores (about 250 minutes of CPU), and CPU
+times grow by a few percent when every core is busy. The
 model, the trim confirmation and the modulator's own benches and flow are not
 built yet, so those rows are open.
 
