@@ -103,12 +103,13 @@ Dump switch loaded the plate
 
 Supply row missed at ss and ff
    The loop moves -0.101% from 1.08 to 1.32 V at ss and at ff (27 C), against
-   0.1%, and -0.052% at tt. Two changes were tried at all or some corners.
+   0.1%, and -0.052% at tt. Two changes were tried with the supply bench.
    Doubling the dump switch to 6/0.2 um (381 Ohm at ss) gave -0.068% at ss
-   and -0.017% at tt but -0.110% at ff, where its larger plate junctions
-   count more than its on-resistance. Doubling the R2 switches to 80 um gave
-   -0.095% at ss. Neither meets the row at every corner, so the 3/0.2 um dump
-   switch stays and the row is open.
+   and -0.017% at tt but -0.110% at ff. Why ff moved the other way is not
+   known yet. Doubling the R2 switches to 80 um gave -0.095% at ss, and was
+   run at ss only. The dump switch change misses at ff and the R2 change is
+   not shown at tt and ff, so the 3/0.2 um dump switch stays and the row is
+   open.
 
 OTA
 ---
