@@ -6,15 +6,11 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(CELLS_SCH))
 COSIM := build/cosim/hulrc_dsm_cosim.so
 CORNER ?= typ
 
-.PHONY: all schematics netlist cosim test loop signoff clean
+.PHONY: all netlist cosim test loop signoff clean
 
 all: netlist cosim
 
 netlist: $(NETLISTS)
-
-# the leaf schematics are written by their generators
-schematics:
-	cd xschem/gen && for cell in sc rref vref ota vco; do $(PYTHON) $$cell.py ../hulrc_$$cell.sch; done
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem

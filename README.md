@@ -91,9 +91,8 @@ built yet, are listed in `signoff/pending`, which CI prints.
 | hulrc_core | spice/hulrc_core.spice | OTA and switched capacitor, the block to be drawn |
 | hulrc_top | spice/hulrc_top.spice | the loop, with cparasitic wire loads on every net |
 
-The leaf schematics are written by the scripts in `xschem/gen` (`make
-schematics`), and a test checks that the committed files match them. The
-modulator runs in ngspice through d_cosim with a library that Verilator builds
+The leaf schematics are drawn in xschem and are the sources of those cells.
+`make netlist` writes their netlists to `build/netlist`. The modulator runs in ngspice through d_cosim with a library that Verilator builds
 (`make cosim`).
 
 ## Ports
