@@ -4,220 +4,305 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -600 -360 0 0 {name=p3 lab=v_f}
-C {devices/ipin.sym} -600 -340 0 0 {name=p4 lab=sel_r1}
-C {devices/ipin.sym} -600 -320 0 0 {name=p5 lab=r2_in}
-C {devices/ipin.sym} -600 -300 0 0 {name=p6 lab=sel_r3}
-C {devices/pmos4.sym} -600 -150 0 0 {name=MPg1 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u m=1 extra="ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u"}
-C {devices/lab_pin.sym} -580 -120 0 1 {name=l1 lab=g1}
-C {devices/lab_pin.sym} -580 -180 0 1 {name=l2 lab=vdd}
-C {devices/lab_pin.sym} -580 -150 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} -620 -150 0 0 {name=l4 lab=sel_r1}
-C {devices/nmos4.sym} -600 -50 0 0 {name=MNg1 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u m=1 extra="ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u"}
-C {devices/lab_pin.sym} -580 -80 0 1 {name=l5 lab=g1}
-C {devices/lab_pin.sym} -580 -20 0 1 {name=l6 lab=vss}
-C {devices/lab_pin.sym} -580 -50 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} -620 -50 0 0 {name=l8 lab=sel_r1}
-T {R1 select, static} -660 -220 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} -400 -150 0 0 {name=MPg2 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u m=1 extra="ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u"}
-C {devices/lab_pin.sym} -380 -120 0 1 {name=l9 lab=g2}
-C {devices/lab_pin.sym} -380 -180 0 1 {name=l10 lab=vdd}
-C {devices/lab_pin.sym} -380 -150 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} -420 -150 0 0 {name=l12 lab=r2_in}
-C {devices/nmos4.sym} -400 -50 0 0 {name=MNg2 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u m=1 extra="ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u"}
-C {devices/lab_pin.sym} -380 -80 0 1 {name=l13 lab=g2}
-C {devices/lab_pin.sym} -380 -20 0 1 {name=l14 lab=vss}
-C {devices/lab_pin.sym} -380 -50 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} -420 -50 0 0 {name=l16 lab=r2_in}
-T {R2 bit, 0.15 ns edges} -460 -220 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} -200 -150 0 0 {name=MPg3 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u m=1 extra="ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u"}
-C {devices/lab_pin.sym} -180 -120 0 1 {name=l17 lab=g3}
-C {devices/lab_pin.sym} -180 -180 0 1 {name=l18 lab=vdd}
-C {devices/lab_pin.sym} -180 -150 0 1 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} -220 -150 0 0 {name=l20 lab=sel_r3}
-C {devices/nmos4.sym} -200 -50 0 0 {name=MNg3 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u m=1 extra="ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u"}
-C {devices/lab_pin.sym} -180 -80 0 1 {name=l21 lab=g3}
-C {devices/lab_pin.sym} -180 -20 0 1 {name=l22 lab=vss}
-C {devices/lab_pin.sym} -180 -50 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} -220 -50 0 0 {name=l24 lab=sel_r3}
-T {R3 select, static} -260 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/ptap1.sym} -600 150 0 0 {name=T1 model=ptap1 spiceprefix=X w=0.78e-6 l=0.78e-6}
-C {devices/lab_pin.sym} -600 120 0 1 {name=l25 lab=vss}
-C {devices/lab_pin.sym} -600 180 0 1 {name=l26 lab=vss}
-T {substrate tie} -560 140 0 0 0.2 0.2 {}
-T {R2 sits high in the string so that its off switches see negative Vgs when hot} 0 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 -300 0 0 {name=R1 w=2e-6 l=1.72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 -330 0 1 {name=l27 lab=v_f}
-C {devices/lab_pin.sym} 0 -270 0 1 {name=l28 lab=n1}
-T {R1 rhigh 1.3 kOhm} 60 -310 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 200 -300 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u m=1 extra="ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u"}
-C {devices/lab_pin.sym} 220 -330 0 1 {name=l29 lab=v_f}
-C {devices/lab_pin.sym} 220 -270 0 1 {name=l30 lab=n1}
-C {devices/lab_pin.sym} 220 -300 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l32 lab=g1}
-T {static, small for low leakage} 260 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 -100 0 0 {name=R2 w=2e-6 l=1.32e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 -130 0 1 {name=l33 lab=n1}
-C {devices/lab_pin.sym} 0 -70 0 1 {name=l34 lab=n2}
-T {R2 rhigh 1.0 kOhm} 60 -110 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 200 -100 0 0 {name=M2 model=sg13_lv_nmos spiceprefix=X w=40u l=0.13u m=1 extra="ng=4 ad=6.8p as=10.2p pd=41.36u ps=62.04u"}
-C {devices/lab_pin.sym} 220 -130 0 1 {name=l35 lab=n1}
-C {devices/lab_pin.sym} 220 -70 0 1 {name=l36 lab=n2}
-C {devices/lab_pin.sym} 220 -100 0 1 {name=l37 lab=vss}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l38 lab=g2}
-T {40 um: 51 Ohm with 0.9 V of drive} 260 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R2U1 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 600 -330 0 1 {name=l39 lab=n2}
-C {devices/lab_pin.sym} 600 -270 0 1 {name=l40 lab=r2u_1}
-C {sg13g2_pr/rppd.sym} 720 -300 0 0 {name=R2U2 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 720 -330 0 1 {name=l41 lab=r2u_1}
-C {devices/lab_pin.sym} 720 -270 0 1 {name=l42 lab=r2u_2}
-C {sg13g2_pr/rppd.sym} 840 -300 0 0 {name=R2U3 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 840 -330 0 1 {name=l43 lab=r2u_2}
-C {devices/lab_pin.sym} 840 -270 0 1 {name=l44 lab=r2u_3}
-C {sg13g2_pr/rppd.sym} 960 -300 0 0 {name=R2U4 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 960 -330 0 1 {name=l45 lab=r2u_3}
-C {devices/lab_pin.sym} 960 -270 0 1 {name=l46 lab=r2u_4}
-C {sg13g2_pr/rppd.sym} 1080 -300 0 0 {name=R2U5 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1080 -330 0 1 {name=l47 lab=r2u_4}
-C {devices/lab_pin.sym} 1080 -270 0 1 {name=l48 lab=r2u_5}
-C {sg13g2_pr/rppd.sym} 1200 -300 0 0 {name=R2U6 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 -330 0 1 {name=l49 lab=r2u_5}
-C {devices/lab_pin.sym} 1200 -270 0 1 {name=l50 lab=r2u_6}
-C {sg13g2_pr/rppd.sym} 1320 -300 0 0 {name=R2U7 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1320 -330 0 1 {name=l51 lab=r2u_6}
-C {devices/lab_pin.sym} 1320 -270 0 1 {name=l52 lab=r2u_7}
-C {sg13g2_pr/rppd.sym} 1440 -300 0 0 {name=R2U8 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1440 -330 0 1 {name=l53 lab=r2u_7}
-C {devices/lab_pin.sym} 1440 -270 0 1 {name=l54 lab=r2u_8}
-C {sg13g2_pr/rppd.sym} 1560 -300 0 0 {name=R2U9 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1560 -330 0 1 {name=l55 lab=r2u_8}
-C {devices/lab_pin.sym} 1560 -270 0 1 {name=l56 lab=r2u_9}
-C {sg13g2_pr/rppd.sym} 1680 -300 0 0 {name=R2U10 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1680 -330 0 1 {name=l57 lab=r2u_9}
-C {devices/lab_pin.sym} 1680 -270 0 1 {name=l58 lab=r2u_10}
-C {sg13g2_pr/rppd.sym} 1800 -300 0 0 {name=R2U11 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1800 -330 0 1 {name=l59 lab=r2u_10}
-C {devices/lab_pin.sym} 1800 -270 0 1 {name=l60 lab=r2u_11}
-C {sg13g2_pr/rppd.sym} 1920 -300 0 0 {name=R2U12 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1920 -330 0 1 {name=l61 lab=r2u_11}
-C {devices/lab_pin.sym} 1920 -270 0 1 {name=l62 lab=r2u_12}
-C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=R2U13 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 600 -130 0 1 {name=l63 lab=r2u_12}
-C {devices/lab_pin.sym} 600 -70 0 1 {name=l64 lab=r2u_13}
-C {sg13g2_pr/rppd.sym} 720 -100 0 0 {name=R2U14 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 720 -130 0 1 {name=l65 lab=r2u_13}
-C {devices/lab_pin.sym} 720 -70 0 1 {name=l66 lab=r2u_14}
-C {sg13g2_pr/rppd.sym} 840 -100 0 0 {name=R2U15 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 840 -130 0 1 {name=l67 lab=r2u_14}
-C {devices/lab_pin.sym} 840 -70 0 1 {name=l68 lab=r2u_15}
-C {sg13g2_pr/rppd.sym} 960 -100 0 0 {name=R2U16 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 960 -130 0 1 {name=l69 lab=r2u_15}
-C {devices/lab_pin.sym} 960 -70 0 1 {name=l70 lab=r2u_16}
-C {sg13g2_pr/rppd.sym} 1080 -100 0 0 {name=R2U17 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1080 -130 0 1 {name=l71 lab=r2u_16}
-C {devices/lab_pin.sym} 1080 -70 0 1 {name=l72 lab=r2u_17}
-C {sg13g2_pr/rppd.sym} 1200 -100 0 0 {name=R2U18 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 -130 0 1 {name=l73 lab=r2u_17}
-C {devices/lab_pin.sym} 1200 -70 0 1 {name=l74 lab=n3}
-T {R2 rppd, 18 units of 1.56 kOhm} 600 -380 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 200 100 0 0 {name=M3 model=sg13_lv_nmos spiceprefix=X w=40u l=0.13u m=1 extra="ng=4 ad=6.8p as=10.2p pd=41.36u ps=62.04u"}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l75 lab=n2}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l76 lab=n3}
-C {devices/lab_pin.sym} 220 100 0 1 {name=l77 lab=vss}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l78 lab=g2}
-T {same as M2} 260 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R1U1 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 600 170 0 1 {name=l79 lab=n3}
-C {devices/lab_pin.sym} 600 230 0 1 {name=l80 lab=r1u_1}
-C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=R1U2 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 720 170 0 1 {name=l81 lab=r1u_1}
-C {devices/lab_pin.sym} 720 230 0 1 {name=l82 lab=r1u_2}
-C {sg13g2_pr/rppd.sym} 840 200 0 0 {name=R1U3 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 840 170 0 1 {name=l83 lab=r1u_2}
-C {devices/lab_pin.sym} 840 230 0 1 {name=l84 lab=r1u_3}
-C {sg13g2_pr/rppd.sym} 960 200 0 0 {name=R1U4 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 960 170 0 1 {name=l85 lab=r1u_3}
-C {devices/lab_pin.sym} 960 230 0 1 {name=l86 lab=r1u_4}
-C {sg13g2_pr/rppd.sym} 1080 200 0 0 {name=R1U5 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1080 170 0 1 {name=l87 lab=r1u_4}
-C {devices/lab_pin.sym} 1080 230 0 1 {name=l88 lab=r1u_5}
-C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=R1U6 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 170 0 1 {name=l89 lab=r1u_5}
-C {devices/lab_pin.sym} 1200 230 0 1 {name=l90 lab=r1u_6}
-C {sg13g2_pr/rppd.sym} 1320 200 0 0 {name=R1U7 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1320 170 0 1 {name=l91 lab=r1u_6}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l92 lab=r1u_7}
-C {sg13g2_pr/rppd.sym} 1440 200 0 0 {name=R1U8 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1440 170 0 1 {name=l93 lab=r1u_7}
-C {devices/lab_pin.sym} 1440 230 0 1 {name=l94 lab=r1u_8}
-C {sg13g2_pr/rppd.sym} 1560 200 0 0 {name=R1U9 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1560 170 0 1 {name=l95 lab=r1u_8}
-C {devices/lab_pin.sym} 1560 230 0 1 {name=l96 lab=r1u_9}
-C {sg13g2_pr/rppd.sym} 1680 200 0 0 {name=R1U10 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1680 170 0 1 {name=l97 lab=r1u_9}
-C {devices/lab_pin.sym} 1680 230 0 1 {name=l98 lab=r1u_10}
-C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=R1U11 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1800 170 0 1 {name=l99 lab=r1u_10}
-C {devices/lab_pin.sym} 1800 230 0 1 {name=l100 lab=r1u_11}
-C {sg13g2_pr/rppd.sym} 1920 200 0 0 {name=R1U12 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1920 170 0 1 {name=l101 lab=r1u_11}
-C {devices/lab_pin.sym} 1920 230 0 1 {name=l102 lab=r1u_12}
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=R1U13 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 600 370 0 1 {name=l103 lab=r1u_12}
-C {devices/lab_pin.sym} 600 430 0 1 {name=l104 lab=r1u_13}
-C {sg13g2_pr/rppd.sym} 720 400 0 0 {name=R1U14 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 720 370 0 1 {name=l105 lab=r1u_13}
-C {devices/lab_pin.sym} 720 430 0 1 {name=l106 lab=r1u_14}
-C {sg13g2_pr/rppd.sym} 840 400 0 0 {name=R1U15 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 840 370 0 1 {name=l107 lab=r1u_14}
-C {devices/lab_pin.sym} 840 430 0 1 {name=l108 lab=r1u_15}
-C {sg13g2_pr/rppd.sym} 960 400 0 0 {name=R1U16 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 960 370 0 1 {name=l109 lab=r1u_15}
-C {devices/lab_pin.sym} 960 430 0 1 {name=l110 lab=r1u_16}
-C {sg13g2_pr/rppd.sym} 1080 400 0 0 {name=R1U17 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1080 370 0 1 {name=l111 lab=r1u_16}
-C {devices/lab_pin.sym} 1080 430 0 1 {name=l112 lab=r1u_17}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R1U18 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 370 0 1 {name=l113 lab=r1u_17}
-C {devices/lab_pin.sym} 1200 430 0 1 {name=l114 lab=r1u_18}
-C {sg13g2_pr/rppd.sym} 1320 400 0 0 {name=R1U19 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1320 370 0 1 {name=l115 lab=r1u_18}
-C {devices/lab_pin.sym} 1320 430 0 1 {name=l116 lab=r1u_19}
-C {sg13g2_pr/rppd.sym} 1440 400 0 0 {name=R1U20 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1440 370 0 1 {name=l117 lab=r1u_19}
-C {devices/lab_pin.sym} 1440 430 0 1 {name=l118 lab=r1u_20}
-C {sg13g2_pr/rppd.sym} 1560 400 0 0 {name=R1U21 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1560 370 0 1 {name=l119 lab=r1u_20}
-C {devices/lab_pin.sym} 1560 430 0 1 {name=l120 lab=r1u_21}
-C {sg13g2_pr/rppd.sym} 1680 400 0 0 {name=R1U22 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1680 370 0 1 {name=l121 lab=r1u_21}
-C {devices/lab_pin.sym} 1680 430 0 1 {name=l122 lab=r1u_22}
-C {sg13g2_pr/rppd.sym} 1800 400 0 0 {name=R1U23 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1800 370 0 1 {name=l123 lab=r1u_22}
-C {devices/lab_pin.sym} 1800 430 0 1 {name=l124 lab=n4}
-T {R1 rppd, 23 units of 1.56 kOhm} 600 120 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 200 300 0 0 {name=M4 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u m=1 extra="ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u"}
-C {devices/lab_pin.sym} 220 270 0 1 {name=l125 lab=n3}
-C {devices/lab_pin.sym} 220 330 0 1 {name=l126 lab=n3s}
-C {devices/lab_pin.sym} 220 300 0 1 {name=l127 lab=vss}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l128 lab=g1}
-T {stacked pair, its source sits at vss so a single device leaks 0.5 nA hot at ff} 260 290 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 200 400 0 0 {name=M5 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u m=1 extra="ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u"}
-C {devices/lab_pin.sym} 220 370 0 1 {name=l129 lab=n3s}
-C {devices/lab_pin.sym} 220 430 0 1 {name=l130 lab=n4}
-C {devices/lab_pin.sym} 220 400 0 1 {name=l131 lab=vss}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l132 lab=g1}
-T {contact heads are 9% of each rppd chain, which holds the tempco steady across corners} 0 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 600 0 0 {name=R3 w=1e-6 l=28e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l133 lab=n4}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l134 lab=vss}
-T {R3 rsil 0.2 kOhm, +12 ppm/K of R_REF} 60 590 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 200 600 0 0 {name=M6 model=sg13_lv_nmos spiceprefix=X w=10u l=0.13u m=1 extra="ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u"}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l135 lab=n4}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l136 lab=vss}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l137 lab=vss}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l138 lab=g3}
-T {generated by xschem/gen/rref.py, edit that file} -800 -700 0 0 0.2 0.2 {}
+N -1280 150 -1280 120 {}
+N -1280 260 -1280 290 {}
+N -1280 120 -1280 60 {}
+N -1280 290 -1280 340 {}
+N -1320 150 -1320 205 {}
+N -1320 205 -1320 260 {}
+N -1400 205 -1320 205 {}
+N -1280 180 -1280 205 {}
+N -1280 205 -1280 230 {}
+N -1280 205 -1240 205 {}
+N -980 150 -980 120 {}
+N -980 260 -980 290 {}
+N -980 120 -980 60 {}
+N -980 290 -980 340 {}
+N -1020 150 -1020 205 {}
+N -1020 205 -1020 260 {}
+N -1100 205 -1020 205 {}
+N -980 180 -980 205 {}
+N -980 205 -980 230 {}
+N -980 205 -940 205 {}
+N -680 150 -680 120 {}
+N -680 260 -680 290 {}
+N -680 120 -680 60 {}
+N -680 290 -680 340 {}
+N -720 150 -720 205 {}
+N -720 205 -720 260 {}
+N -800 205 -720 205 {}
+N -680 180 -680 205 {}
+N -680 205 -680 230 {}
+N -680 205 -640 205 {}
+N -1400 60 -1280 60 {}
+N -1280 60 -980 60 {}
+N -980 60 -680 60 {}
+N -1400 340 -1280 340 {}
+N -1280 340 -980 340 {}
+N -980 340 -680 340 {}
+N -680 340 -470 340 {}
+N -470 340 -420 340 {}
+N -420 320 -420 340 {}
+N -420 260 -420 240 {}
+N -420 240 -470 240 {}
+N -470 240 -470 340 {}
+N 700 40 700 0 {}
+N 700 100 700 140 {}
+N 700 180 700 140 {}
+N 700 240 700 280 {}
+N -200 0 0 0 {}
+N 0 0 700 0 {}
+N 0 0 0 40 {}
+N 0 100 0 140 {}
+N 0 140 0 180 {}
+N 0 140 560 140 {}
+N 560 140 700 140 {}
+N 0 240 0 280 {}
+N 0 280 560 280 {}
+N 560 280 700 280 {}
+N 0 380 0 400 {}
+N 0 460 0 480 {}
+N 0 540 0 560 {}
+N 0 620 0 640 {}
+N 0 700 0 720 {}
+N 0 780 0 800 {}
+N 0 800 180 800 {}
+N 180 800 180 780 {}
+N 180 720 180 700 {}
+N 180 640 180 620 {}
+N 180 560 180 540 {}
+N 180 480 180 460 {}
+N 180 400 180 380 {}
+N 180 320 180 300 {}
+N 180 300 360 300 {}
+N 360 300 360 320 {}
+N 360 380 360 400 {}
+N 360 460 360 480 {}
+N 360 540 360 560 {}
+N 360 620 360 640 {}
+N 360 700 360 720 {}
+N 700 530 700 280 {}
+N 700 590 700 860 {}
+N 0 280 0 320 {}
+N 360 780 360 860 {}
+N 0 860 360 860 {}
+N 360 860 560 860 {}
+N 560 860 700 860 {}
+N 0 960 0 980 {}
+N 0 1040 0 1060 {}
+N 0 1120 0 1140 {}
+N 0 1200 0 1220 {}
+N 0 1280 0 1300 {}
+N 0 1360 0 1380 {}
+N 0 1440 0 1460 {}
+N 0 1520 0 1540 {}
+N 0 1540 180 1540 {}
+N 180 1540 180 1520 {}
+N 180 1460 180 1440 {}
+N 180 1380 180 1360 {}
+N 180 1300 180 1280 {}
+N 180 1220 180 1200 {}
+N 180 1140 180 1120 {}
+N 180 1060 180 1040 {}
+N 180 980 180 960 {}
+N 180 900 180 880 {}
+N 180 880 360 880 {}
+N 360 880 360 900 {}
+N 360 960 360 980 {}
+N 360 1040 360 1060 {}
+N 360 1120 360 1140 {}
+N 360 1200 360 1220 {}
+N 360 1280 360 1300 {}
+N 360 1360 360 1380 {}
+N 0 860 0 900 {}
+N 700 1120 700 860 {}
+N 700 1180 700 1240 {}
+N 700 1240 700 1270 {}
+N 700 1330 700 1600 {}
+N 360 1440 360 1600 {}
+N 0 1600 360 1600 {}
+N 360 1600 560 1600 {}
+N 560 1600 700 1600 {}
+N 700 1680 700 1710 {}
+N 0 1600 0 1650 {}
+N 700 1650 700 1600 {}
+N 0 1710 0 1760 {}
+N 0 1760 700 1760 {}
+N 700 1760 700 1710 {}
+N 0 1760 -100 1760 {}
+C {devices/iopin.sym} -1400 60 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -1400 340 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} -200 0 0 1 {name=p3 lab=v_f}
+C {devices/ipin.sym} -1400 205 0 0 {name=p4 lab=sel_r1}
+C {devices/ipin.sym} -1100 205 0 0 {name=p5 lab=r2_in}
+C {devices/ipin.sym} -800 205 0 0 {name=p6 lab=sel_r3}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 150 0 0 {name=MPg1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1300 260 0 0 {name=MNg1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {devices/lab_pin.sym} -1240 205 0 1 {name=l7 lab=g1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 150 0 0 {name=MPg2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.68p as=1.36p pd=4.68u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 260 0 0 {name=MNg2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {devices/lab_pin.sym} -940 205 0 1 {name=l8 lab=g2}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 150 0 0 {name=MPg3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 260 0 0 {name=MNg3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {devices/lab_pin.sym} -640 205 0 1 {name=l9 lab=g3}
+C {sg13g2_pr/ptap1.sym} -420 290 0 0 {name=T1 model=ptap1 spiceprefix=X w=0.78e-6 l=0.78e-6}
+C {sg13g2_pr/rhigh.sym} 0 70 0 0 {name=R1 w=2e-6 l=1.72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=1.27k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 70 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {devices/lab_pin.sym} 700 70 0 1 {name=l10 lab=vss text_size_0=0}
+C {devices/lab_pin.sym} 660 70 0 0 {name=l11 lab=g1}
+C {sg13g2_pr/rhigh.sym} 0 210 0 0 {name=R2 w=2e-6 l=1.32e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=996
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 210 0 0 {name=M2 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=6.8p as=10.2p pd=41.36u ps=62.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {devices/lab_pin.sym} 700 210 0 1 {name=l12 lab=vss text_size_0=0}
+C {devices/lab_pin.sym} 660 210 0 0 {name=l13 lab=g2}
+C {devices/lab_wire.sym} 560 140 0 0 {name=l14 lab=n1}
+C {devices/lab_wire.sym} 560 280 0 0 {name=l15 lab=n2}
+C {sg13g2_pr/rppd.sym} 0 350 0 0 {name=R2U1 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 0 430 0 0 {name=R2U2 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 0 510 0 0 {name=R2U3 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 0 590 0 0 {name=R2U4 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 0 670 0 0 {name=R2U5 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=R2U6 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 180 750 2 1 {name=R2U7 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 180 670 2 1 {name=R2U8 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 180 590 2 1 {name=R2U9 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 180 510 2 1 {name=R2U10 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 180 430 2 1 {name=R2U11 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 180 350 2 1 {name=R2U12 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 360 350 0 0 {name=R2U13 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 360 430 0 0 {name=R2U14 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 360 510 0 0 {name=R2U15 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 360 590 0 0 {name=R2U16 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 360 670 0 0 {name=R2U17 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 360 750 0 0 {name=R2U18 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 560 0 0 {name=M3 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=6.8p as=10.2p pd=41.36u ps=62.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {devices/lab_pin.sym} 700 560 0 1 {name=l16 lab=vss text_size_0=0}
+C {devices/lab_pin.sym} 660 560 0 0 {name=l17 lab=g2}
+C {devices/lab_wire.sym} 560 860 0 0 {name=l18 lab=n3}
+C {sg13g2_pr/rppd.sym} 0 930 0 0 {name=R1U1 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 0 1010 0 0 {name=R1U2 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 0 1090 0 0 {name=R1U3 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 0 1170 0 0 {name=R1U4 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 0 1250 0 0 {name=R1U5 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 0 1330 0 0 {name=R1U6 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 0 1410 0 0 {name=R1U7 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 0 1490 0 0 {name=R1U8 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 180 1490 2 1 {name=R1U9 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 180 1410 2 1 {name=R1U10 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 180 1330 2 1 {name=R1U11 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 180 1250 2 1 {name=R1U12 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 180 1170 2 1 {name=R1U13 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 180 1090 2 1 {name=R1U14 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 180 1010 2 1 {name=R1U15 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 180 930 2 1 {name=R1U16 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 360 930 0 0 {name=R1U17 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 360 1010 0 0 {name=R1U18 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 360 1090 0 0 {name=R1U19 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 360 1170 0 0 {name=R1U20 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 360 1250 0 0 {name=R1U21 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 360 1330 0 0 {name=R1U22 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/rppd.sym} 360 1410 0 0 {name=R1U23 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1150 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {devices/lab_pin.sym} 700 1150 0 1 {name=l19 lab=vss text_size_0=0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1300 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {devices/lab_pin.sym} 700 1300 0 1 {name=l20 lab=vss text_size_0=0}
+C {devices/lab_wire.sym} 700 1240 0 0 {name=l21 lab=n3s}
+C {devices/lab_pin.sym} 660 1150 0 0 {name=l22 lab=g1}
+C {devices/lab_pin.sym} 660 1300 0 0 {name=l23 lab=g1}
+C {devices/lab_wire.sym} 560 1600 0 0 {name=l24 lab=n4}
+C {sg13g2_pr/rsil.sym} 0 1680 0 0 {name=R3 w=1e-6 l=28e-6 model=rsil body=vss spiceprefix=X b=0 m=1 value=203
+text_size_5=0 text_size_6=0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1680 0 0 {name=M6 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.7p as=3.4p pd=10.68u ps=21.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {devices/lab_pin.sym} 660 1680 0 0 {name=l25 lab=g3}
+C {devices/lab_pin.sym} -100 1760 0 0 {name=l26 lab=vss}
+T {Reference resistor R_REF} -1400 -160 0 0 0.4 0.4 {}
+T {R1, R2 and R3 in series from v_f to vss, each shunted by its own switch that is on when the segment is out} -1400 -110 0 0 0.25 0.25 {}
+T {R2 sits high in the string, so its off switches see a negative Vgs when hot} -1400 -80 0 0 0.25 0.25 {}
+T {R1 select, static} -1370 20 0 0 0.25 0.25 {}
+T {R2 bit, 0.15 ns edges} -1070 20 0 0 0.25 0.25 {}
+T {R3 select, static} -770 20 0 0 0.25 0.25 {}
+T {substrate tie} -460 370 0 0 0.25 0.25 {}
+T {R1 in rhigh, 1.3 kOhm} -420 60 0 0 0.25 0.25 {}
+T {R2 in rhigh, 1.0 kOhm} -420 200 0 0 0.25 0.25 {}
+T {R2 in rppd,
+18 units of 1.56 kOhm} -420 480 0 0 0.25 0.25 {}
+T {R1 in rppd,
+23 units of 1.56 kOhm} -420 1100 0 0 0.25 0.25 {}
+T {contact heads are 9% of
+each rppd chain, which holds
+the tempco steady across corners} -420 1170 0 0 0.25 0.25 {}
+T {R3 in rsil, 0.2 kOhm,
+adds +12 ppm/K to R_REF} -420 1670 0 0 0.25 0.25 {}
+T {static, small for low leakage} 810 60 0 0 0.25 0.25 {}
+T {40 um: 51 Ohm with 0.9 V of drive} 810 200 0 0 0.25 0.25 {}
+T {same as M2} 810 550 0 0 0.25 0.25 {}
+T {stacked pair: n4 sits near vss,
+where a single device leaks
+0.5 nA hot at ff} 810 1190 0 0 0.25 0.25 {}
+T {bulks not drawn: NMOS at vss} -420 1800 0 0 0.25 0.25 {}
