@@ -86,7 +86,8 @@ built yet, are listed in `signoff/pending`, which CI prints.
 | hulrc_sc | xschem/hulrc_sc.sch | two C_S of 0.75 pF (cap_cmim), their switches, C_F of 2.63 pF |
 | hulrc_rref | xschem/hulrc_rref.sch | R1, R2 and R3 strips, each shunted by its own switch, and the select inverters |
 | hulrc_vref | xschem/hulrc_vref.sch | four matched rppd units and dummies, V_REF = VDD/4 |
-| hulrc_ota | xschem/hulrc_ota.sch | folded cascode, degenerated PMOS pair, gain-boosted cascodes, C_int of 8.06 pF |
+| hulrc_ota | xschem/hulrc_ota.sch | chopped folded cascode, degenerated PMOS pair, gain-boosted cascodes, C_int of 8.06 pF |
+| hulrc_ota_bias | xschem/hulrc_ota_bias.sch | constant-gm bias with start-up, and the nsink, pcas and fref branches for hulrc_ota |
 | hulrc_dsm | rtl/hulrc_dsm.sv | 12-bit first-order delta-sigma modulator |
 | hulrc_core | spice/hulrc_core.spice | OTA and switched capacitor, the block to be drawn |
 | hulrc_top | spice/hulrc_top.spice | the loop, with cparasitic wire loads on every net |
