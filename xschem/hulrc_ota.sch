@@ -390,10 +390,10 @@ C {devices/lab_pin.sym} -770 -465 0 0 {name=l92 lab=chop}
 C {devices/lab_pin.sym} -770 -345 0 0 {name=l93 lab=chop_b}
 C {devices/lab_pin.sym} -580 -465 0 0 {name=l94 lab=chop_b}
 C {devices/lab_pin.sym} -580 -345 0 0 {name=l95 lab=chop}
-T {OTA: chopped folded cascode} -1600 -1120 0 0 0.4 0.4 {}
+T {Chopped folded-cascode OTA} -1600 -1120 0 0 0.4 0.4 {}
 T {degenerated PMOS pair, folded into gain-boosted NMOS cascodes and a PMOS mirror, integrating onto C_int} -1600 -1070 0 0 0.25 0.25 {}
 T {chop swaps the pair's inputs, the fold nodes and the mirror's drains once per clk_sc period, so pair, sink and mirror mismatch are modulated and average out over the 16-clock window} -1600 -1040 0 0 0.25 0.25 {}
-T {chop low (chop_b high): g1 = inp, a1 to f1, sp1 to q1} -1600 -1010 0 0 0.25 0.25 {}
+T {with chop low (chop_b high), g1 is inp, a1 drives f1 and sp1 drives q1} -1600 -1010 0 0 0.25 0.25 {}
 T {6.8 uA,
 0.19 V drop} 460 -665 0 0 0.25 0.25 {}
 T {low density leaves
@@ -415,6 +415,6 @@ wide for VDS at ff} -790 -85 0 0 0.25 0.25 {}
 T {input chopper} -120 -205 0 0 0.25 0.25 {}
 T {fold chopper} -120 120 0 0 0.25 0.25 {}
 T {mirror chopper} -790 -270 0 0 0.25 0.25 {}
-T {booster: RBT sets 0.36 uA, the pair is long for 1/f
-and the NMOS mirror is long for gain} -1520 440 0 0 0.25 0.25 {}
-T {notes beside one half hold for both. bulks not drawn: NMOS at vss, PMOS at vdd} -1600 480 0 0 0.25 0.25 {}
+T {in each booster RBT sets 0.36 uA, the pair is long
+for 1/f and the NMOS mirror is long for gain} -1520 440 0 0 0.25 0.25 {}
+T {Notes beside one half hold for both. Undrawn bulks are at vss (NMOS) and vdd (PMOS).} -1600 480 0 0 0.25 0.25 {}

@@ -214,4 +214,4 @@ T {1/3.41 of a sink} 1910 -135 0 0 0.25 0.25 {}
 T {fold level 0.25 V} 2270 -135 0 0 0.25 0.25 {}
 T {rhigh keeps it flat
 over temperature} 2270 -35 0 0 0.25 0.25 {}
-T {bulks not drawn: NMOS at vss, PMOS at vdd} -400 130 0 0 0.25 0.25 {}
+T {undrawn bulks are at vss (NMOS) and vdd (PMOS)} -400 130 0 0 0.25 0.25 {}

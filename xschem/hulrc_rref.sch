@@ -300,9 +300,9 @@ the tempco steady across corners} -420 1170 0 0 0.25 0.25 {}
 T {R3 in rsil, 0.2 kOhm,
 adds +12 ppm/K to R_REF} -420 1670 0 0 0.25 0.25 {}
 T {static, small for low leakage} 810 60 0 0 0.25 0.25 {}
-T {40 um: 51 Ohm with 0.9 V of drive} 810 200 0 0 0.25 0.25 {}
+T {40 um gives 51 Ohm with 0.9 V of drive} 810 200 0 0 0.25 0.25 {}
 T {same as M2} 810 550 0 0 0.25 0.25 {}
-T {stacked pair: n4 sits near vss,
+T {stacked pair, since n4 sits near vss
 where a single device leaks
 0.5 nA hot at ff} 810 1190 0 0 0.25 0.25 {}
-T {bulks not drawn: NMOS at vss} -420 1800 0 0 0.25 0.25 {}
+T {undrawn bulks are at vss} -420 1800 0 0 0.25 0.25 {}

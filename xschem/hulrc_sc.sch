@@ -65,9 +65,9 @@ C {devices/lab_pin.sym} 520 -240 0 1 {name=l14 lab=phi2_b}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l15 lab=phi1}
 T {Switched capacitor} -480 -620 0 0 0.4 0.4 {}
 T {each C_S charges to vdd in one phase and shares its charge onto v_f in the next, in ping-pong} -480 -570 0 0 0.25 0.25 {}
-T {0.3 um: 8 kOhm at ss,
+T {0.3 um gives 8 kOhm at ss,
 20 time constants a phase} -380 -262 0 0 0.25 0.25 {}
-T {3/0.2 um: 0.8 kOhm at ss
+T {3/0.2 um gives 0.8 kOhm at ss
 with v_f at 0.3 V} -380 -122 0 0 0.25 0.25 {}
 T {C_S, 0.75 pF} -410 -30 0 0 0.25 0.25 {}
 T {same as M1} 590 -262 0 0 0.25 0.25 {}
@@ -75,4 +75,4 @@ T {same as M2} 590 -122 0 0 0.25 0.25 {}
 T {C_S, 0.75 pF} 910 -30 0 0 0.25 0.25 {}
 T {C_F, 2.63 pF or 3.5 C_S} 135 -40 0 0 0.25 0.25 {}
 T {plate junctions and switch overlap add 2.1 fF, under 0.3% of C_S} -480 160 0 0 0.25 0.25 {}
-T {bulks not drawn: NMOS at vss, PMOS at vdd} -480 190 0 0 0.25 0.25 {}
+T {undrawn bulks are at vss (NMOS) and vdd (PMOS)} -480 190 0 0 0.25 0.25 {}

@@ -309,7 +309,7 @@ text_size_3=0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2460 -100 0 0 {name=MNB3 l=0.13u w=1.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.5032p as=0.5032p pd=3.64u ps=3.64u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
-T {VCO: five-stage current-starved ring} -500 -560 0 0 0.4 0.4 {}
+T {Five-stage current-starved ring VCO} -500 -560 0 0 0.4 0.4 {}
 T {v_c sets a current through M1 and R1, which MP0 and MN0 copy into every stage} -500 -510 0 0 0.25 0.25 {}
 T {V to I} -40 -460 0 0 0.3 0.3 {}
 T {ring} 520 -460 0 0 0.3 0.3 {}
@@ -325,8 +325,8 @@ starving side} 310 -10 0 0 0.25 0.25 {}
 T {MPS and MNS starve every stage and set its current. MPS copies MP0 and MNS copies MN0.
 MPR is twice MNR for similar edges.
 C1 to C5 are 6.6 fF each, for 38 MHz at ss with vdd - 0.25 V.} 520 130 0 0 0.25 0.25 {}
-T {MPB1: long L limits crowbar current on slow ring edges
-MPB2 and MNB2: inv_1 sizes
-MPB3 and MNB3: inv_2 sizes, for the flop, buf_4 and the wire} 1940 130 0 0 0.25 0.25 {}
-T {bulks not drawn: NMOS at vss,
-PMOS at vdd} -500 130 0 0 0.25 0.25 {}
+T {MPB1 has a long L to limit crowbar current on slow ring edges
+MPB2 and MNB2 have inv_1 sizes
+MPB3 and MNB3 have inv_2 sizes, for the flop, buf_4 and the wire} 1940 130 0 0 0.25 0.25 {}
+T {undrawn bulks are at vss (NMOS)
+and vdd (PMOS)} -500 130 0 0 0.25 0.25 {}
