@@ -1,14 +1,15 @@
 # hulrc build and checks
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEM ?= xschem
 CELLS_SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(CELLS_SCH))
 COSIM := build/cosim/hulrc_dsm_cosim.so
 CORNER ?= typ
 
-.PHONY: all schematics netlist cosim test loop signoff clean
+.PHONY: all schematics netlist cosim layout test loop signoff clean
 
-all: netlist cosim
+all: netlist cosim build/netlist/hulrc_core.spice
 
 netlist: $(NETLISTS)
 
@@ -20,6 +21,20 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@
+
+# schematic of the drawn core, for LVS and the core's own benches
+build/netlist/hulrc_core.spice: spice/hulrc_core.spice spice/hulrc_ota_planned.spice build/netlist/hulrc_sc.spice
+	cat $^ > $@
+
+# Magic writes the generated device cells into its working folder, which must start empty
+layout: build/gds/hulrc_core.gds
+
+build/gds/hulrc_core.gds: layout/hulrc_core.tcl layout/extblock.py
+	@rm -rf build/mag && mkdir -p build/mag build/gds
+	cd build/mag && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		../../layout/hulrc_core.tcl </dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 build/mag/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 cosim: $(COSIM)
 
