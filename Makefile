@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(CELLS_SCH))
 COSIM := build/cosim/hulrc_dsm_cosim.so
 CORNER ?= typ
 
-.PHONY: all schematics netlist cosim layout test loop signoff clean
+.PHONY: all schematics netlist cosim layout layout-plot test loop signoff clean
 
 all: netlist cosim build/netlist/hulrc_core.spice
 
@@ -36,6 +36,10 @@ build/gds/hulrc_core.gds: layout/hulrc_core.tcl layout/extblock.py
 	@test -s $@ || { tail -20 build/mag/magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
+layout-plot: build/gds/hulrc_core.gds
+	@mkdir -p doc/plots
+	$(KLAYOUT_PYTHON) layout/plot.py $< doc/plots/hulrc_core_layout.png
+
 cosim: $(COSIM)
 
 # vlnggen names the library after the first Verilog file
@@ -50,7 +54,7 @@ test:
 loop: all
 	signoff sim signoff/hulrc.toml loop --corner $(CORNER)
 
-signoff: all
+signoff: all layout
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || exit 1; \
 	done

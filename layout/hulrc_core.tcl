@@ -2,6 +2,8 @@
 
 # sizes (um); the pair, tails and sinks are split into equal units
 set ci_side 73.3
+# C_int in parallel MIMs once one would pass 5625 um2 (MIM.g); the schematic then uses m
+set ci_count 1
 set cf_side 41.8
 set cs_side 22.3
 set sc_pmos {w 0.3 l 0.13 nf 1}
@@ -234,30 +236,16 @@ proc rtap {name end} {
     return [list $x $y]
 }
 
-# metal4 path through a list of points, alternating vertical and horizontal on metal4/metal5
-proc route {points {w 0.3}} {
-    set n [llength $points]
-    for {set i 0} {$i < $n - 1} {incr i} {
-        lassign [lindex $points $i] xa ya
-        lassign [lindex $points [expr {$i + 1}]] xb yb
-        if {$xa == $xb} {
-            vwire metal4 $xa [expr {min($ya, $yb) - $w/2}] [expr {max($ya, $yb) + $w/2}] $w
-        } else {
-            hwire metal5 $ya [expr {min($xa, $xb) - $w/2}] [expr {max($xa, $xb) + $w/2}] [expr {max($w, 0.4)}]
-            stack $xa $ya 4 5
-            stack $xb $yb 4 5
-        }
-    }
-}
-
 # capacitors
 set side_ci [expr {$ci_side + 1.2}]
 set side_cf [expr {$cf_side + 1.2}]
 set side_cs [expr {$cs_side + 1.2}]
 set y_ci [expr {$rail + 1.0}]
-set y_cf [expr {$y_ci + $side_ci + $gap}]
+set y_cf [expr {$y_ci + $ci_count * ($side_ci + $gap)}]
 set y_cs [expr {$y_cf + $side_cf + $gap}]
-mim XCI $ci_side 0 $y_ci
+for {set i 0} {$i < $ci_count} {incr i} {
+    mim XCI_$i $ci_side 0 [expr {$y_ci + $i * ($side_ci + $gap)}]
+}
 mim XC3 $cf_side 0 $y_cf
 mim XC1 $cs_side 0 $y_cs
 mim XC2 $cs_side [expr {$side_cs + $gap}] $y_cs
@@ -284,7 +272,11 @@ proc toptab {name dir {cx ""}} {
     topvia $x $cy
     return [list $x $cy]
 }
-set top_ci [toptab XCI right]
+set top_ci [toptab XCI_0 right]
+for {set i 1} {$i < $ci_count} {incr i} {
+    lassign [toptab XCI_$i right] x y
+    vwire metal4 $x [lindex $top_ci 1] $y
+}
 set top_cf [toptab XC3 right]
 
 # OTA floorplan: lanes for the long nets on both sides, rows from the bottom, each centred
@@ -387,7 +379,9 @@ set ch_fr $y
 set y [channel $y 12]
 set y_r1 $y
 set y [row $y [list RT1 res $r_tail 0 RP1 res $r_mirror 3 RBT1 res $r_boost 3 RBT2 res $r_boost 6 RP2 res $r_mirror 3 RT2 res $r_tail 3]]
-set top_y [expr {$y + 3.0 + $rail}]
+set y_sw [expr {$y_cs + $side_cs + 4.0}]
+set y_vf [expr {$y_sw + 7.0}]
+set top_y [expr {max($y + 3.0, $y_sw + 11.0) + $rail}]
 
 # OTA wiring: a metal5 track for each net and group, metal4 drops to the pins, metal4 lanes beside the rows
 proc cx {name} { return [dict get $::dev($name) cx] }
@@ -462,7 +456,7 @@ net [expr {$y_c + 0.2}] {{XMCI4 b} {XMCI2 b}} [list $lane_r(vss)]
 net [expr {$y_c + 5.5}] {{XMCI3 g} {XMCI4 g}} [list $lane_l(chop)]
 net [expr {$y_c + 6.3}] {{XMCI1 g} {XMCI2 g}} [list $lane_l(chop_b)]
 
-# pair: each unit's ring is tied to its source by the same drop
+# pair: each unit's ring goes to its source's track, as the body is the source
 set g1_pins {{XMCI1 s} {XMCI3 s}}
 set g2_pins {{XMCI4 s} {XMCI2 s}}
 set g1u_pins {}
@@ -499,6 +493,7 @@ foreach {low high} {DUMMY_0 DUMMY_2 DUMMY_1 DUMMY_3} {
         hwire metal4 $yg $x $xg
         lassign [tap $unit b] xb yb
         hwire metal4 $yb $xb $x
+        lappend pins [list xy $x $yb]
     }
     net [expr {$y_d + 0.2}] $pins
 }
@@ -583,14 +578,12 @@ lane $lane_r(sr2) [track $ch_de 8] [track $ch_fr 11]
 lassign $top_ci x_ci y_ci
 net $y_ci {} [list $x_ci $lane_l(v_c)]
 lane $lane_l(v_c) $y_ci [track $ch_ef 1]
-set y_vf_low [expr {[dict get $dev(XCI) y1] + 0.8}]
+set y_vf_low [expr {$y_cf - $gap + 0.8}]
 lane $lane_l(v_f) $y_vf_low [track $ch_bc 1]
 net $y_vf_low {} [list [lindex $top_cf 0] $lane_l(v_f)]
 
 # switches of the switched capacitor
 # The pmos sits 0.225 um higher, so its drain strap lines up with the nmos source strap.
-set y_sw [expr {$y_cs + $side_cs + 4.0}]
-set y_vf [expr {$y_sw + 7.0}]
 set sc_ports {}
 foreach {cap n p} {XC1 XM2 XM1 XC2 XM4 XM3} {
     set xc [dict get $dev($cap) cx]
