@@ -1,14 +1,15 @@
 # hulrc build and checks
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEM ?= xschem
 CELLS_SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(CELLS_SCH))
 COSIM := build/cosim/hulrc_dsm_cosim.so
 CORNER ?= typ
 
-.PHONY: all netlist cosim test loop signoff clean
+.PHONY: all netlist cosim layout layout-plot test loop signoff clean
 
-all: netlist cosim
+all: netlist cosim build/netlist/hulrc_core.spice
 
 netlist: $(NETLISTS)
 
@@ -16,6 +17,24 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@
+
+# schematic of the drawn core, for LVS and the core's own benches
+build/netlist/hulrc_core.spice: spice/hulrc_core.spice build/netlist/hulrc_ota.spice build/netlist/hulrc_sc.spice
+	cat $^ > $@
+
+# Magic writes the generated device cells into its working folder, which must start empty
+layout: build/gds/hulrc_core.gds
+
+build/gds/hulrc_core.gds: layout/hulrc_core.tcl layout/extblock.py
+	@rm -rf build/mag && mkdir -p build/mag build/gds
+	cd build/mag && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		../../layout/hulrc_core.tcl </dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 build/mag/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+layout-plot: build/gds/hulrc_core.gds
+	@mkdir -p doc/plots
+	$(KLAYOUT_PYTHON) layout/plot.py $< doc/plots/hulrc_core_layout.png
 
 cosim: $(COSIM)
 
@@ -31,7 +50,7 @@ test:
 loop: all
 	signoff sim signoff/hulrc.toml loop --corner $(CORNER)
 
-signoff: all
+signoff: all layout
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || exit 1; \
 	done
