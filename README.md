@@ -148,3 +148,4 @@ BENCH --corner CORNER` runs any one bench.
 
 - `doc/design_review.rst`: the cases found by reviewing the plan, and what covers each.
 - `doc/failures.rst`: the design failures met, with cause and fix.
+- `doc/crossings.rst`: the block testbenches at the crossings of the sign-off corners.
