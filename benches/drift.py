@@ -24,7 +24,7 @@ def main():
     print(f"grid_code = {grid}")
 
     def one(temp):
-        blocks = loop.block_values(corner, temp)
+        blocks = loop.block_values(corner, temp, tag=f"drift_{tag(temp)}_blocks")
         return loop.run_near_lock(corner, grid, blocks, f"drift_{tag(temp)}", temp=temp)
 
     # the three temperatures run side by side, each in its own folder

@@ -1,6 +1,5 @@
 hulrc_div4 and hulrc_nonoverlap testbench at 16 MHz and above the VCO's top frequency
 
-.param vdd=1.2
 .param fclk=16e6
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt

@@ -9,7 +9,6 @@
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../build/netlist/hulrc_rref.spice
 
-.param vdd=1.2
 Vdd vdd 0 {vdd}
 
 * selects through real drivers

@@ -9,7 +9,6 @@
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../build/netlist/hulrc_sc.spice
 
-.param vdd=1.2
 .param period=250n
 Vdd vdd 0 {vdd}
 Vsense vdd vdd_sc 0

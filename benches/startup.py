@@ -17,11 +17,10 @@ def main():
     print(f"grid_code = {grid}")
 
     # Every node starts at 0 V but v_c, at vdd, so the VCO starts at its top frequency.
-    # cap_cmim has 55 mOhm in series with its plate, so C_int's inner node is set too.
-    # One ring node starts high: noise does that in silicon, and from a perfectly
-    # even start the simulated ring would sit at its balance point.
-    initial = (f".ic v(xtop.v_c)={corner.vdd} v(xtop.xcore.xota.xci.1)={corner.vdd}"
-               f" v(xtop.xvco.ring1)={corner.vdd}")
+    # C_int's inner plate and one ring node are set too (see loop.start_nodes).
+    text = corner.netlist.read_text()
+    nodes = ["xtop.v_c"] + loop.capacitor_nodes(text, "hulrc_core", "v_c", "xtop.xcore")
+    initial = ".ic " + " ".join(f"v({node})={corner.vdd}" for node in nodes) + f" v(xtop.xvco.ring1)={corner.vdd}"
     result = loop.run_loop(corner, grid, name="startup", start="step", initial=initial)
     loop.report_lock(result)
     print(f"cpu_s = {result['cpu_s']:.1f}")

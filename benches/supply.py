@@ -22,7 +22,7 @@ def main():
     print(f"grid_code = {grid}")
 
     def one(vdd):
-        blocks = loop.block_values(corner, ROOM, vdd)
+        blocks = loop.block_values(corner, ROOM, vdd, tag=f"supply_{vdd * 100:.0f}_blocks")
         return loop.run_near_lock(corner, grid, blocks, f"supply_{vdd * 100:.0f}", temp=ROOM, vdd=vdd)
 
     # both supplies run side by side, each in its own folder

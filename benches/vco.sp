@@ -1,6 +1,5 @@
 hulrc_vco testbench: tuning curve, gain and current near 16 MHz, start from 0 V
 
-.param vdd=1.2
 .param stair=1 hold=0 step=0 ramp=0
 .param top={vdd-0.25}
 .csparam supply={vdd}

@@ -8,7 +8,6 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .include ../build/netlist/hulrc_vref.spice
 
-.param vdd=1.2
 Vdd vdd 0 {vdd}
 Xvref vdd 0 v_ref hulrc_vref
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from hulrc import measure, sim, trim
 
-LEVELS = ("spice/hulrc_core.spice", "spice/hulrc_top.spice")
+LEVELS = ("spice/hulrc_top.spice",)
 COSIM = sim.ROOT / "build" / "cosim" / "hulrc_dsm_cosim.so"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 AC_HZ = 100e3
@@ -45,12 +45,13 @@ xrin vdd 0 r_in sel sel sel hulrc_rref
 * capacitance on v_f with one switched capacitor on it, then with none
 vphi phi_source 0 {{vdd}}
 rphi phi_source phi 1k
+xbias vdd 0 pbias nsink pcas fref hulrc_ota_bias
 vdump dump 0 dc {{vdd/4}} ac 1
-xcdump vdd 0 phi 0 0 phi v_ref dump vc_dump hulrc_core
+xcdump vdd 0 phi 0 0 phi 0 phi pbias nsink pcas fref v_ref dump vc_dump hulrc_core
 xrdump vdd 0 dump sel low sel hulrc_rref
 xwdump dump 0 cparasitic c={{wire_vf}}
 vhold hold 0 dc {{vdd/4}} ac 1
-xchold vdd 0 0 phi 0 phi v_ref hold vc_hold hulrc_core
+xchold vdd 0 0 phi 0 phi 0 phi pbias nsink pcas fref v_ref hold vc_hold hulrc_core
 xrhold vdd 0 hold sel low sel hulrc_rref
 xwhold hold 0 cparasitic c={{wire_vf}}
 
@@ -73,13 +74,13 @@ echo "block_c_hold = $&value_c_hold"
 """
 
 
-def block_values(corner, temp=None, vdd=None):
+def block_values(corner, temp=None, vdd=None, tag="blocks"):
     """R_REF states, V_REF and the capacitances on v_f, from one run at this corner."""
     temp = corner.temp if temp is None else temp
     vdd = corner.vdd if vdd is None else vdd
     deck = BLOCKS_DECK.format(includes=corner.includes(*LEVELS), vdd=vdd, temp=temp, ac=AC_HZ)
-    name = f"blocks_{temp:g}_{vdd:g}".replace("-", "m")
-    text, _ = sim.run(run_folder(corner, name), name, deck, timeout=600)
+    name = f"{tag}_{temp:g}_{vdd:g}".replace("-", "m")
+    text, _ = sim.run(run_folder(corner, name), name, deck)
     names = ["block_r_out", "block_r_in", "block_v_ref", "block_c_dump", "block_c_hold"]
     value = sim.figures(text, names)
     return trim.Blocks(r_out=value["block_r_out"], r_in=value["block_r_in"],
@@ -230,15 +231,15 @@ wrdata vco.txt v(clk) v(v_c)
 """
 
 
-def vco_control(corner, frequency, temp=None, vdd=None, low=0.3, high=None, stop=6e-6):
+def vco_control(corner, frequency, temp=None, vdd=None, low=0.3, high=None, stop=6e-6, tag="vco"):
     """Control voltage at which the VCO runs at `frequency`, from one slow ramp of v_c."""
     temp = corner.temp if temp is None else temp
     vdd = corner.vdd if vdd is None else vdd
     high = vdd - 0.2 if high is None else high
     deck = VCO_DECK.format(includes=corner.includes(*LEVELS), vdd=vdd, temp=temp, low=low, high=high, stop=stop)
-    name = f"vco_{temp:g}_{vdd:g}".replace("-", "m")
+    name = f"{tag}_{temp:g}_{vdd:g}".replace("-", "m")
     folder = run_folder(corner, name)
-    sim.run(folder, name, deck, timeout=900)
+    sim.run(folder, name, deck)
     columns = measure.read_columns(folder / "vco.txt", ["clk", "v_c"])
     edges = measure.crossings(columns["time"], columns["clk"], vdd / 2)
     edges = edges[edges > 0.6e-6]
@@ -253,15 +254,70 @@ def vco_control(corner, frequency, temp=None, vdd=None, low=0.3, high=None, stop
     return float(np.interp(frequency, law[above - 1:above + 1], control[above - 1:above + 1]))
 
 
-def start_nodes(v_c, v_f, vdd):
+def subcircuits(text):
+    """Each .subckt of a netlist as its ports and instance lines, continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            cells[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword[0] == "x":
+            cells[current][1].append([word.lower() for word in words if "=" not in word])
+    return cells
+
+
+def capacitor_nodes(text, cell, port, prefix):
+    """Inner plate nodes of every cap_cmim in `cell` whose first terminal is on `port`.
+
+    cap_cmim puts 55 mOhm in series with its plate, so an .ic that sets a node
+    must set these too. The search follows the hierarchy, so it finds the same
+    capacitor in the schematic and in the flat extracted netlist.
+    """
+    cells = subcircuits(text)
+    found = []
+
+    def walk(name, nets, path):
+        ports, instances = cells[name]
+        for words in instances:
+            instance, nodes, model = words[0], words[1:-1], words[-1]
+            mapped = [nets.get(node, node) for node in nodes]
+            if model == "cap_cmim" and mapped and mapped[0] == port:
+                found.append(f"{path}.{instance}.1")
+            elif model in cells:
+                walk(model, dict(zip(cells[model][0], mapped)), f"{path}.{instance}")
+
+    if cell not in cells:
+        raise sim.SimulationError(f"no subcircuit {cell} in the netlist")
+    walk(cell, {name: name for name in cells[cell][0]}, prefix)
+    if not found:
+        raise sim.SimulationError(f"no cap_cmim on {port} in {cell}")
+    return found
+
+
+def start_nodes(corner, v_c, v_f, vdd):
     """.ic for a supply step that starts v_c and v_f near lock.
 
-    cap_cmim puts 55 mOhm in series with its plate, so the inner nodes of C_int
-    and C_F are set too. One ring node starts high: noise does that in silicon,
-    and from an even start the simulated ring would sit at its balance point.
+    The inner plates of C_int and C_F are set with the nets. One ring node
+    starts high: noise does that in silicon, and from an even start the
+    simulated ring would sit at its balance point.
     """
-    return (f".ic v(xtop.v_c)={v_c:.4f} v(xtop.xcore.xota.xci.1)={v_c:.4f}"
-            f" v(xtop.v_f)={v_f:.4f} v(xtop.xcore.xsc.xc3.1)={v_f:.4f} v(xtop.xvco.ring1)={vdd}")
+    text = corner.netlist.read_text()
+    nodes = [("xtop.v_c", v_c), ("xtop.v_f", v_f), ("xtop.xvco.ring1", vdd)]
+    nodes += [(node, v_c) for node in capacitor_nodes(text, "hulrc_core", "v_c", "xtop.xcore")]
+    nodes += [(node, v_f) for node in capacitor_nodes(text, "hulrc_core", "v_f", "xtop.xcore")]
+    return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes)
 
 
 def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=12e-6, settle=6e-6):
@@ -269,8 +325,8 @@ def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=12e-6, s
     temp = corner.temp if temp is None else temp
     vdd = corner.vdd if vdd is None else vdd
     expected = trim.locked_frequency(code, blocks)
-    v_c = vco_control(corner, expected, temp, vdd)
-    initial = start_nodes(v_c, blocks.v_ref, vdd)
+    v_c = vco_control(corner, expected, temp, vdd, tag=f"{name}_vco")
+    initial = start_nodes(corner, v_c, blocks.v_ref, vdd)
     result = run_loop(corner, code, name=name, stop=stop, settle=settle, reference_end=stop,
                       temp=temp, vdd=vdd, initial=initial, start="step", release=20e-9)
     result["v_c_start"] = v_c

@@ -4,7 +4,6 @@ import os
 from pathlib import Path
 import re
 import subprocess
-import time
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -37,21 +36,21 @@ class Corner:
         return "\n".join(lines)
 
 
-def run(folder, name, deck, timeout=3600):
-    """Run one deck in batch mode in its own folder; return its log and the CPU seconds it took."""
+def run(folder, name, deck):
+    """Run one deck in batch mode in its own folder; return its log and the CPU seconds it took.
+
+    No wall-clock limit is set here: a busy machine must not fail a good run, and
+    signoff ends a bench that overruns its minutes.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.cir"
     path.write_text(deck)
     log_path = folder / f"{name}.log"
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        try:
-            # wait4 gives this child's own CPU time, even with other runs going on
-            _, status, usage = _wait(process, timeout)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            process.wait()
-            raise SimulationError(f"{name}: no result in {timeout} s")
+        # wait4 gives this child's own CPU time, even with other runs going on
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     text = log_path.read_text(errors="replace")
@@ -62,16 +61,6 @@ def run(folder, name, deck, timeout=3600):
     return text, cpu
 
 
-def _wait(process, timeout):
-    deadline = time.monotonic() + timeout
-    while True:
-        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-        if pid:
-            process.returncode = os.waitstatus_to_exitcode(status)
-            return pid, status, usage
-        if time.monotonic() > deadline:
-            raise subprocess.TimeoutExpired(process.args, timeout)
-        time.sleep(0.5)
 
 
 def figures(text, names):

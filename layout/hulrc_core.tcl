@@ -1,13 +1,13 @@
 # hulrc_core: the chopped OTA with C_int and the switched capacitor, drawn on the kit's generators
 
 # sizes (um); the pair, tails and sinks are split into equal units
-set ci_side 73.3
-# C_int in parallel MIMs once one would pass 5625 um2 (MIM.g); the schematic then uses m
-set ci_count 1
+set ci_side 63.5
+# C_int in parallel MIMs, since one would pass 5625 um2 (MIM.g)
+set ci_count 2
 set cf_side 41.8
 set cs_side 22.3
 set sc_pmos {w 0.3 l 0.13 nf 1}
-set sc_nmos {w 1.5 l 0.2 nf 2}
+set sc_nmos {w 3 l 0.13 nf 2}
 set pair_unit {w 10 l 2 nf 4}
 set tail_unit {w 21.3 l 4 nf 8}
 set sink_unit {w 20 l 6 nf 4}
@@ -18,8 +18,8 @@ set chop_in {w 1 l 0.13 nf 1}
 set chop_fold {w 4 l 0.13 nf 1}
 set chop_mirror {w 4 l 0.13 nf 2}
 set boost_tail {w 4.6 l 4 nf 1}
-set boost_pair {w 8 l 4 nf 2}
-set boost_load {w 4 l 8 nf 1}
+set boost_pair {w 8 l 4 nf 4}
+set boost_load {w 8 l 8 nf 2}
 
 # resistors: width, total length, segments in series
 set r_tail {2 219.2 7}

@@ -16,9 +16,10 @@
 
 * loop
 xvco vdd vss v_c clk_out hulrc_vco
-xdiv vdd vss clk_out rst_n clk_sc hulrc_div4
+xdiv vdd vss clk_out rst_n clk_sc chop chop_b hulrc_div4
 xphases vdd vss clk_sc phi1 phi1_b phi2 phi2_b hulrc_nonoverlap
-xcore vdd vss phi1 phi1_b phi2 phi2_b v_ref v_f v_c hulrc_core
+xbias vdd vss pbias nsink pcas fref hulrc_ota_bias
+xcore vdd vss phi1 phi1_b phi2 phi2_b chop chop_b pbias nsink pcas fref v_ref v_f v_c hulrc_core
 xrref vdd vss v_f sel_r1 r2_in sel_r3 hulrc_rref
 xvref vdd vss v_ref hulrc_vref
 
@@ -41,6 +42,12 @@ xw_phi1 phi1 vss cparasitic c={wire_phase}
 xw_phi1_b phi1_b vss cparasitic c={wire_phase}
 xw_phi2 phi2 vss cparasitic c={wire_phase}
 xw_phi2_b phi2_b vss cparasitic c={wire_phase}
+xw_chop chop vss cparasitic c={wire_phase}
+xw_chop_b chop_b vss cparasitic c={wire_phase}
+xw_pbias pbias vss cparasitic c={wire_analog}
+xw_nsink nsink vss cparasitic c={wire_analog}
+xw_pcas pcas vss cparasitic c={wire_analog}
+xw_fref fref vss cparasitic c={wire_analog}
 xw_v_f v_f vss cparasitic c={wire_vf}
 xw_v_ref v_ref vss cparasitic c={wire_analog}
 xw_v_c v_c vss cparasitic c={wire_analog}

@@ -111,9 +111,14 @@ N 1040 -300 1040 -70 {}
 N 1040 -70 1000 -70 {}
 N 1000 -70 940 -70 {}
 N 900 -160 800 -160 {}
-N 800 -160 650 -160 {}
+N 800 -160 730 -160 {}
+N 730 -160 650 -160 {}
+N 730 -160 730 -130 {}
 N 650 -160 650 -130 {}
-N 650 -70 650 400 {}
+N 650 -70 650 -40 {}
+N 650 -40 650 400 {}
+N 650 -40 730 -40 {}
+N 730 -40 730 -70 {}
 N -350 -480 -200 -480 {}
 N -200 -480 -30 -480 {}
 N 30 -480 200 -480 {}
@@ -293,23 +298,24 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -750 -345 0 0 {name=MCM4 l=0.13u w=8u ng=2 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} -730 -345 0 1 {name=l33 lab=vdd text_size_0=0}
-C {sg13g2_pr/cap_cmim.sym} 650 -100 0 0 {name=CI model=cap_cmim w=73.3u l=73.3u m=1 spiceprefix=X text_size_6=0 text_size_5=0}
+C {sg13g2_pr/cap_cmim.sym} 650 -100 0 0 {name=CI1 model=cap_cmim w=63.5u l=63.5u m=1 spiceprefix=X text_size_6=0 text_size_5=0}
+C {sg13g2_pr/cap_cmim.sym} 730 -100 0 0 {name=CI2 model=cap_cmim w=63.5u l=63.5u m=1 spiceprefix=X text_size_6=0 text_size_5=0}
 C {sg13g2_pr/rppd.sym} -1290 -650 0 0 {name=RBT1 w=0.5u l=646.2u model=rppd body=vss spiceprefix=X b=0 m=1 value=332k
 text_size_5=0 text_size_6=0}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1310 -560 0 0 {name=MBT1 l=4u w=4.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.56p as=1.56p pd=9.88u ps=9.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} -1290 -560 0 1 {name=l34 lab=vdd text_size_0=0}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1140 -400 0 1 {name=MB11 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=5.44p as=5.44p pd=33.4u ps=33.4u
+C {sg13g2_pr/sg13_lv_pmos.sym} -1140 -400 0 1 {name=MB11 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=8.16p as=8.16p pd=50u ps=50u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1180 -200 0 0 {name=MB31 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} -1180 -200 0 0 {name=MB31 l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=5.44p as=5.44p pd=33.4u ps=33.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1440 -400 0 0 {name=MB21 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=5.44p as=5.44p pd=33.4u ps=33.4u
+C {sg13g2_pr/sg13_lv_pmos.sym} -1440 -400 0 0 {name=MB21 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=8.16p as=8.16p pd=50u ps=50u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1400 -200 0 1 {name=MB41 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 -200 0 1 {name=MB41 l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=5.44p as=5.44p pd=33.4u ps=33.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {sg13g2_pr/rppd.sym} 1290 -650 0 0 {name=RBT2 w=0.5u l=646.2u model=rppd body=vss spiceprefix=X b=0 m=1 value=332k
@@ -318,16 +324,16 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1310 -560 0 1 {name=MBT2 l=4u w=4.6u ng=1 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} 1290 -560 0 1 {name=l35 lab=vdd text_size_0=0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -400 0 0 {name=MB12 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=5.44p as=5.44p pd=33.4u ps=33.4u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -400 0 0 {name=MB12 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=8.16p as=8.16p pd=50u ps=50u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -200 0 1 {name=MB32 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -200 0 1 {name=MB32 l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=5.44p as=5.44p pd=33.4u ps=33.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -400 0 1 {name=MB22 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=5.44p as=5.44p pd=33.4u ps=33.4u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -400 0 1 {name=MB22 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=8.16p as=8.16p pd=50u ps=50u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=MB42 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=MB42 l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=5.44p as=5.44p pd=33.4u ps=33.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_wire.sym} -350 -600 0 0 {name=l36 lab=st1}
@@ -405,8 +411,9 @@ T {wide for headroom,
 area for offset} 460 185 0 0 0.25 0.25 {}
 T {0.13 V drop, most
 of the sink noise} 460 295 0 0 0.25 0.25 {}
-T {C_int, 8.1 pF
-for Gm/C of 3e6} 665 -40 0 0 0.25 0.25 {}
+T {C_int, two 6.0 pF halves (12.1 pF):
+Gm/C of 2e6 keeps the bitstream
+ripple on v_c down} 745 -30 0 0 0.25 0.25 {}
 T {load degeneration} -790 -665 0 0 0.25 0.25 {}
 T {long for 1/f, keeps
 MPC1 saturated at ff} -790 -575 0 0 0.25 0.25 {}
@@ -415,6 +422,6 @@ wide for VDS at ff} -790 -85 0 0 0.25 0.25 {}
 T {input chopper} -120 -205 0 0 0.25 0.25 {}
 T {fold chopper} -120 120 0 0 0.25 0.25 {}
 T {mirror chopper} -790 -270 0 0 0.25 0.25 {}
-T {in each booster RBT sets 0.36 uA, the pair is long
-for 1/f and the NMOS mirror is long for gain} -1520 440 0 0 0.25 0.25 {}
+T {in each booster RBT sets 0.36 uA; pair and mirror are large
+because their offset sits outside the choppers and moves the fold nodes} -1520 440 0 0 0.25 0.25 {}
 T {Notes beside one half hold for both. Undrawn bulks are at vss (NMOS) and vdd (PMOS).} -1600 480 0 0 0.25 0.25 {}

@@ -43,7 +43,7 @@ C {devices/iopin.sym} 340 60 0 0 {name=p7 lab=v_f}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.102p as=0.102p pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M2 l=0.2u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.51p as=1.02p pd=3.68u ps=7.36u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.02p as=2.04p pd=6.68u ps=13.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l8 lab=vss text_size_0=0}
@@ -51,7 +51,7 @@ C {sg13g2_pr/cap_cmim.sym} -420 40 0 0 {name=C1 model=cap_cmim w=22.3e-6 l=22.3e
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -240 0 1 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.102p as=0.102p pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 1 {name=M4 l=0.2u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.51p as=1.02p pd=3.68u ps=7.36u
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 1 {name=M4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.02p as=2.04p pd=6.68u ps=13.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} 480 -100 0 1 {name=l9 lab=vss text_size_0=0}
@@ -67,8 +67,8 @@ T {Switched capacitor} -480 -620 0 0 0.4 0.4 {}
 T {each C_S charges to vdd in one phase and shares its charge onto v_f in the next, in ping-pong} -480 -570 0 0 0.25 0.25 {}
 T {0.3 um gives 8 kOhm at ss,
 20 time constants a phase} -380 -262 0 0 0.25 0.25 {}
-T {3/0.2 um gives 0.8 kOhm at ss
-with v_f at 0.3 V} -380 -122 0 0 0.25 0.25 {}
+T {6/0.13 um: C_S lags v_f through Ron
+with only 0.3 V of drive at 1.08 V} -380 -122 0 0 0.25 0.25 {}
 T {C_S, 0.75 pF} -410 -30 0 0 0.25 0.25 {}
 T {same as M1} 590 -262 0 0 0.25 0.25 {}
 T {same as M2} 590 -122 0 0 0.25 0.25 {}
