@@ -279,12 +279,33 @@ for {set i 1} {$i < $ci_count} {incr i} {
 }
 set top_cf [toptab XC3 right]
 
+# row widths
+proc width_of {type params} {
+    if {$type eq "res"} { return [expr {[lindex $params 2] * ([lindex $params 0] + 1.0) - 1.0}] }
+    return [expr {[dict get $params nf] * ([dict get $params l] + 0.38) + 1.94}]
+}
+proc height_of {params} { return [expr {[dict get $params w] + 2.1}] }
+proc row_width {items} {
+    set total 0
+    foreach {name type params gap} $items {
+        set total [expr {$total + $gap + [width_of $type $params]}]
+    }
+    return $total
+}
+
+# rows that can set the OTA width
+set tail_row [list XMT1_0 pmos $tail_unit 0 XMT2_0 pmos $tail_unit 1.5 XMT2_1 pmos $tail_unit 1.5 XMT1_1 pmos $tail_unit 1.5]
+set boost_row [list XMBT1 pmos $boost_tail 0 XMB11 pmos $boost_pair 2.5 XMB21 pmos $boost_pair 1.5 \
+    XMB41 nmos $boost_load 2.5 XMB31 nmos $boost_load 2.5 XMB32 nmos $boost_load 4.0 XMB42 nmos $boost_load 2.5 \
+    XMB22 pmos $boost_pair 2.5 XMB12 pmos $boost_pair 1.5 XMBT2 pmos $boost_tail 2.5]
+
 # OTA floorplan: lanes for the long nets on both sides, rows from the bottom, each centred
+# The OTA takes its widest row plus 3.6 um, because a row that reaches the lanes shorts them.
 set lane_pitch 0.8
 set lanes_left {vss vdd chop chop_b pbias nsink pcas fref v_f o1 v_c f1 bo1 st1 sr1}
 set lanes_right {vss vdd f2 bo2 st2 sr2}
 set ota_x0 [expr {$side_ci + 4.0 + [llength $lanes_left] * $lane_pitch}]
-set ota_w 156.0
+set ota_w [expr {max([row_width $tail_row], [row_width $boost_row]) + 3.6}]
 set ota_cx [expr {$ota_x0 + $ota_w / 2.0}]
 set i 0
 foreach name $lanes_left {
@@ -297,20 +318,10 @@ foreach name $lanes_right {
     incr i
 }
 
-proc width_of {type params} {
-    if {$type eq "res"} { return [expr {[lindex $params 2] * ([lindex $params 0] + 1.0) - 1.0}] }
-    return [expr {[dict get $params nf] * ([dict get $params l] + 0.38) + 1.94}]
-}
-proc height_of {params} { return [expr {[dict get $params w] + 2.1}] }
-
 # row of devices: {name type params gap_before} ..., centred on the OTA, bottoms aligned
 proc row {y items} {
     global ota_cx
-    set total 0
-    foreach {name type params gap} $items {
-        set total [expr {$total + $gap + [width_of $type $params]}]
-    }
-    set x [expr {$ota_cx - $total / 2.0}]
+    set x [expr {$ota_cx - [row_width $items] / 2.0}]
     set top $y
     foreach {name type params gap} $items {
         set x [expr {$x + $gap}]
@@ -362,7 +373,7 @@ rchain RD $r_degen [expr {[dict get $dev(XMCI2) x1] + 3.0}] $y_c
 set ch_cd $y
 set y [channel $y 4]
 set y_d $y
-set y [row $y [list XMT1_0 pmos $tail_unit 0 XMT2_0 pmos $tail_unit 1.5 XMT2_1 pmos $tail_unit 1.5 XMT1_1 pmos $tail_unit 1.5]]
+set y [row $y $tail_row]
 set ch_de $y
 set y [channel $y 9]
 set y_e $y
@@ -372,9 +383,7 @@ set y [row $y [list XMPC1 pmos $mirror_cascode 0 XMP1 pmos $mirror 1.5 \
 set ch_ef $y
 set y [channel $y 8]
 set y_f $y
-set y [row $y [list XMBT1 pmos $boost_tail 0 XMB11 pmos $boost_pair 2.5 XMB21 pmos $boost_pair 1.5 \
-    XMB41 nmos $boost_load 2.5 XMB31 nmos $boost_load 2.5 XMB32 nmos $boost_load 4.0 XMB42 nmos $boost_load 2.5 \
-    XMB22 pmos $boost_pair 2.5 XMB12 pmos $boost_pair 1.5 XMBT2 pmos $boost_tail 2.5]]
+set y [row $y $boost_row]
 set ch_fr $y
 set y [channel $y 12]
 set y_r1 $y
@@ -583,13 +592,14 @@ lane $lane_l(v_f) $y_vf_low [track $ch_bc 1]
 net $y_vf_low {} [list [lindex $top_cf 0] $lane_l(v_f)]
 
 # switches of the switched capacitor
-# The pmos sits 0.225 um higher, so its drain strap lines up with the nmos source strap.
+# The pmos is raised so that its drain strap lines up with the nmos source strap.
+set sc_rise [expr {[dict get $sc_nmos w] / 4.0 - [dict get $sc_pmos w] / 2.0}]
 set sc_ports {}
 foreach {cap n p} {XC1 XM2 XM1 XC2 XM4 XM3} {
     set xc [dict get $dev($cap) cx]
     set plate [dict get $dev($cap) y1]
     mos $n nmos $sc_nmos [expr {$xc - 4.5}] $y_sw
-    mos $p pmos $sc_pmos [expr {$xc + 0.5}] [expr {$y_sw + 0.225}]
+    mos $p pmos $sc_pmos [expr {$xc + 0.5}] [expr {$y_sw + $sc_rise}]
 
     # top plate
     lassign [tap $p d] xd yd
@@ -612,8 +622,8 @@ foreach {cap n p} {XC1 XM2 XM1 XC2 XM4 XM3} {
     stack $xv [expr {$top_y - 1.0}] 4 5
 
     # v_f and the gates
-    set cx [dict get $dev($n) cx]
-    lassign [tap $n d [expr {$cx - 0.29}]] xf yf
+    # The v_f drop keeps 0.58 um from the gate riser, which moves with the gate length.
+    lassign [tap $n d [expr {[dict get $dev($n) gx] - 0.58}]] xf yf
     vwire metal4 $xf $yf $y_vf
     stack $xf $y_vf 4 5
     lassign [tap $n g] xg yg
