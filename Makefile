@@ -5,11 +5,14 @@ XSCHEM ?= xschem
 CELLS_SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(CELLS_SCH))
 COSIM := build/cosim/hulrc_dsm_cosim.so
+PYTHON_DEPS := build/python-deps.stamp
 CORNER ?= typ
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 .PHONY: all netlist cosim layout layout-plot test loop signoff clean
 
-all: netlist cosim build/netlist/hulrc_core.spice
+all: $(PYTHON_DEPS) netlist cosim build/netlist/hulrc_core.spice layout
 
 netlist: $(NETLISTS)
 
@@ -44,13 +47,19 @@ $(COSIM): rtl/hulrc_dsm_cosim.v rtl/hulrc_dsm.sv
 	cd build/cosim && ngspice vlnggen ../../rtl/hulrc_dsm_cosim.v ../../rtl/hulrc_dsm.sv > vlnggen.log 2>&1
 	@test -s $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
-test:
+# Python packages, installed once on a machine that lacks them
+$(PYTHON_DEPS): requirements.txt
+	@mkdir -p build
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+test: $(PYTHON_DEPS)
 	$(PYTHON) -m pytest -q tests
 
 loop: all
 	signoff sim signoff/hulrc.toml loop --corner $(CORNER)
 
-signoff: all layout
+signoff: all
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || exit 1; \
 	done

@@ -24,7 +24,7 @@ Xclkbuf clk clk_raw vdd_drive 0 sg13g2_buf_1
 Vrst rst_raw 0 pwl(0 0 60n 0 61n {vdd})
 Xrstbuf rst_n rst_raw vdd_drive 0 sg13g2_buf_1
 
-Xdiv vdd 0 clk rst_n clk_sc hulrc_div4
+Xdiv vdd 0 clk rst_n clk_sc chop chop_b hulrc_div4
 Xphases vdd 0 clk_sc phi1 phi1_b phi2 phi2_b hulrc_nonoverlap
 
 * switch gate loads
@@ -44,20 +44,21 @@ meas tran tclk trig v(clk) val=0.5 rise=4 targ v(clk) val=0.5 rise=20
 meas tran tsc trig v(clk_sc) val=0.5 rise=2 targ v(clk_sc) val=0.5 rise=6
 meas tran ta when v(clk_sc)=0.5 rise=2
 meas tran tb when v(clk_sc)=0.5 rise=6
+* Dump phases: phi1 and phi2 hand v_f over with a short gap. Charge phases:
+* phi1_b (C_A) must stay high while phi2 (dump A) is high, phi2_b likewise
+* with phi1, so each margin below must be positive.
 meas tran off1 when v(phi1)=0.5 fall=1 td=600n
-meas tran off2 when v(phi2)=0.5 fall=1 td=600n
-meas tran off1b when v(phi1_b)=0.5 rise=1 td=600n
-meas tran off2b when v(phi2_b)=0.5 rise=1 td=600n
-meas tran on1 when v(phi1)=0.5 rise=1 td=600n
 meas tran on2 when v(phi2)=0.5 rise=1 td=600n
-meas tran on1b when v(phi1_b)=0.5 fall=1 td=600n
-meas tran on2b when v(phi2_b)=0.5 fall=1 td=600n
+meas tran off2 when v(phi2)=0.5 fall=1 td=600n
+meas tran on1 when v(phi1)=0.5 rise=1 td=600n
 meas tran onnext1 when v(phi1)=0.5 rise=2 td=600n
 meas tran onnext2 when v(phi2)=0.5 rise=2 td=600n
-meas tran onnext1b when v(phi1_b)=0.5 fall=2 td=600n
-meas tran onnext2b when v(phi2_b)=0.5 fall=2 td=600n
 meas tran offnext1 when v(phi1)=0.5 fall=2 td=600n
 meas tran offnext2 when v(phi2)=0.5 fall=2 td=600n
+meas tran charge_a_on when v(phi1_b)=0.5 fall=1 td=600n
+meas tran charge_a_off when v(phi1_b)=0.5 rise=1 td=600n
+meas tran charge_b_on when v(phi2_b)=0.5 fall=1 td=600n
+meas tran charge_b_off when v(phi2_b)=0.5 rise=1 td=600n
 meas tran idut avg i(Vdd) from=ta to=tb
 let div_ratio_16m = 4 * tsc / tclk
 * pair each turn-off with the next turn-on of the other phase
@@ -69,13 +70,30 @@ let gap21_ns = 1e9 * (on1 - off2)
 if on1 < off2
   let gap21_ns = 1e9 * (onnext1 - off2)
 end
-let gap12_b_ns = 1e9 * (on2b - off1b)
-if on2b < off1b
-  let gap12_b_ns = 1e9 * (onnext2b - off1b)
+* charge A lies between the end of dump A (phi2 falling) and its next start
+let after_dump_a = charge_a_on - off2
+if after_dump_a < 0
+  let after_dump_a = charge_a_on - offnext2
 end
-let gap21_b_ns = 1e9 * (on1b - off2b)
-if on1b < off2b
-  let gap21_b_ns = 1e9 * (onnext1b - off2b)
+let before_dump_a = on2 - charge_a_off
+if before_dump_a < 0
+  let before_dump_a = onnext2 - charge_a_off
+end
+let after_dump_b = charge_b_on - off1
+if after_dump_b < 0
+  let after_dump_b = charge_b_on - offnext1
+end
+let before_dump_b = on1 - charge_b_off
+if before_dump_b < 0
+  let before_dump_b = onnext1 - charge_b_off
+end
+let charge_start_margin_ns = 1e9 * after_dump_a
+if after_dump_b < after_dump_a
+  let charge_start_margin_ns = 1e9 * after_dump_b
+end
+let charge_end_margin_ns = 1e9 * before_dump_a
+if before_dump_b < before_dump_a
+  let charge_end_margin_ns = 1e9 * before_dump_b
 end
 let phi1_high_ns = 1e9 * (off1 - on1)
 if off1 < on1
@@ -89,8 +107,8 @@ let i_div_phases_ua = -1e6 * idut
 echo "div_ratio_16m = $&div_ratio_16m"
 echo "gap12_ns = $&gap12_ns"
 echo "gap21_ns = $&gap21_ns"
-echo "gap12_b_ns = $&gap12_b_ns"
-echo "gap21_b_ns = $&gap21_b_ns"
+echo "charge_start_margin_ns = $&charge_start_margin_ns"
+echo "charge_end_margin_ns = $&charge_end_margin_ns"
 echo "phi1_high_ns = $&phi1_high_ns"
 echo "phi2_high_ns = $&phi2_high_ns"
 echo "i_div_phases_ua = $&i_div_phases_ua"

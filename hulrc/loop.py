@@ -174,6 +174,7 @@ def run_loop(corner, code, name="loop", stop=30e-6, settle=12e-6, reference_end=
         "vf_min_v": value["loop_vf_min"],
         "vc_v": value["loop_vc_end"],
         "min_period_ns": measure.shortest_period(out_edges, settle) * 1e9,
+        "period_spread_pct": measure.period_spread(out_edges, settle),
         "cpu_s": cpu,
     }
 
@@ -217,7 +218,7 @@ vdd vdd 0 dc {{vdd}}
 vcontrol control 0 pwl(0 {low} 0.5u {low} {stop} {high})
 rcontrol control v_c 10k
 xvco vdd 0 v_c clk hulrc_vco
-xdiv vdd 0 clk 0 clk_sc hulrc_div4
+xdiv vdd 0 clk 0 clk_sc chop chop_b hulrc_div4
 xload load_out clk vdd 0 sg13g2_buf_4
 xwire clk 0 cparasitic c=20f
 cload load_out 0 20f

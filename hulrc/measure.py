@@ -114,6 +114,19 @@ def shortest_period(out_edges, start):
     return float(periods.min())
 
 
+def period_spread(out_edges, start):
+    """RMS deviation and span of single output periods after start, in % of their mean."""
+    edges = np.asarray(out_edges, dtype=float)
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise ValueError(f"fewer than three output edges after {start:g} s")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise ValueError("edges are not strictly increasing")
+    deviation = (periods / periods.mean() - 1.0) * 100.0
+    return float(np.sqrt(np.mean(deviation ** 2))), float(deviation.min()), float(deviation.max())
+
+
 def read_columns(path, names):
     """Read an ngspice wrdata file into arrays, one per name, sharing the first time column.
 

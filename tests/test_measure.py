@@ -119,6 +119,28 @@ def test_shortest_period():
         measure.shortest_period(edges, edges[-1])
 
 
+def test_period_spread_of_alternating_periods():
+    # periods of 0.9 and 1.1 times 62.5 ns: 10% rms, -10% to +10%
+    edges = clock_edges([16e6 / 0.9, 16e6 / 1.1] * 8)
+    rms, low, high = measure.period_spread(edges, 0.0)
+    assert rms == pytest.approx(10.0, rel=1e-6)
+    assert (low, high) == (pytest.approx(-10.0, rel=1e-6), pytest.approx(10.0, rel=1e-6))
+
+
+def test_period_spread_sees_the_short_period_in_either_order():
+    slow_first = measure.period_spread(clock_edges([16e6, 16e6, 20e6, 16e6]), 0.0)
+    fast_first = measure.period_spread(clock_edges([20e6, 16e6, 16e6, 16e6]), 0.0)
+    assert slow_first == pytest.approx(fast_first)
+    assert slow_first[1] < -10.0 < 0.0 < slow_first[2]
+
+
+def test_period_spread_refuses_too_few_or_unordered_edges():
+    with pytest.raises(ValueError):
+        measure.period_spread([1e-6, 2e-6], 0.0)
+    with pytest.raises(ValueError):
+        measure.period_spread([1e-6, 3e-6, 2e-6, 4e-6], 0.0)
+
+
 def test_read_columns_from_a_written_record():
     columns = measure.read_columns(CASES / "wrdata_square.txt", ["clk_sc", "clk_out"])
     sc = measure.crossings(columns["time"], columns["clk_sc"], 0.6)
