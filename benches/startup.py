@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hulrc import loop, sim  # noqa: E402
+from hulrc import loop, netlist, sim  # noqa: E402
 
 
 def main():
@@ -19,7 +19,7 @@ def main():
     # Every node starts at 0 V but v_c, at vdd, so the VCO starts at its top frequency.
     # C_int's inner plate and one ring node are set too (see loop.start_nodes).
     text = corner.netlist.read_text()
-    nodes = ["xtop.v_c"] + loop.capacitor_nodes(text, "hulrc_core", "v_c", "xtop.xcore")
+    nodes = ["xtop.v_c"] + netlist.capacitor_nodes(text, "hulrc_core", "v_c", "xtop.xcore")
     initial = ".ic " + " ".join(f"v({node})={corner.vdd}" for node in nodes) + f" v(xtop.xvco.ring1)={corner.vdd}"
     result = loop.run_loop(corner, grid, name="startup", start="step", initial=initial)
     loop.report_lock(result)

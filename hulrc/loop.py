@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from hulrc import measure, sim, trim
+from hulrc import measure, netlist, sim, trim
 
 LEVELS = ("spice/hulrc_top.spice",)
 COSIM = sim.ROOT / "build" / "cosim" / "hulrc_dsm_cosim.so"
@@ -255,58 +255,6 @@ def vco_control(corner, frequency, temp=None, vdd=None, low=0.3, high=None, stop
     return float(np.interp(frequency, law[above - 1:above + 1], control[above - 1:above + 1]))
 
 
-def subcircuits(text):
-    """Each .subckt of a netlist as its ports and instance lines, continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    cells, current = {}, None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1].lower()
-            cells[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
-        elif keyword == ".ends":
-            current = None
-        elif current and keyword[0] == "x":
-            cells[current][1].append([word.lower() for word in words if "=" not in word])
-    return cells
-
-
-def capacitor_nodes(text, cell, port, prefix):
-    """Inner plate nodes of every cap_cmim in `cell` whose first terminal is on `port`.
-
-    cap_cmim puts 55 mOhm in series with its plate, so an .ic that sets a node
-    must set these too. The search follows the hierarchy, so it finds the same
-    capacitor in the schematic and in the flat extracted netlist.
-    """
-    cells = subcircuits(text)
-    found = []
-
-    def walk(name, nets, path):
-        ports, instances = cells[name]
-        for words in instances:
-            instance, nodes, model = words[0], words[1:-1], words[-1]
-            mapped = [nets.get(node, node) for node in nodes]
-            if model == "cap_cmim" and mapped and mapped[0] == port:
-                found.append(f"{path}.{instance}.1")
-            elif model in cells:
-                walk(model, dict(zip(cells[model][0], mapped)), f"{path}.{instance}")
-
-    if cell not in cells:
-        raise sim.SimulationError(f"no subcircuit {cell} in the netlist")
-    walk(cell, {name: name for name in cells[cell][0]}, prefix)
-    if not found:
-        raise sim.SimulationError(f"no cap_cmim on {port} in {cell}")
-    return found
-
-
 def start_nodes(corner, v_c, v_f, vdd):
     """.ic for a supply step that starts v_c and v_f near lock.
 
@@ -316,8 +264,8 @@ def start_nodes(corner, v_c, v_f, vdd):
     """
     text = corner.netlist.read_text()
     nodes = [("xtop.v_c", v_c), ("xtop.v_f", v_f), ("xtop.xvco.ring1", vdd)]
-    nodes += [(node, v_c) for node in capacitor_nodes(text, "hulrc_core", "v_c", "xtop.xcore")]
-    nodes += [(node, v_f) for node in capacitor_nodes(text, "hulrc_core", "v_f", "xtop.xcore")]
+    nodes += [(node, v_c) for node in netlist.capacitor_nodes(text, "hulrc_core", "v_c", "xtop.xcore")]
+    nodes += [(node, v_f) for node in netlist.capacitor_nodes(text, "hulrc_core", "v_f", "xtop.xcore")]
     return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes)
 
 
