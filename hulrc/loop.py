@@ -117,7 +117,7 @@ save v(xtop.clk_sc) v(clk_out) v(xtop.v_f) v(xtop.v_c) i(vdd)
 tran 0.5n {stop} {uic}
 meas tran idd_avg avg i(vdd) from={idd_from} to={idd_to}
 meas tran vf_min min v(xtop.v_f) from={settle} to={stop}
-meas tran vc_end find v(xtop.v_c) at={idd_to}
+meas tran vc_end find v(xtop.v_c) at={vc_at}
 echo "loop_idd_avg = $&idd_avg"
 echo "loop_vf_min = $&vf_min"
 echo "loop_vc_end = $&vc_end"
@@ -152,7 +152,7 @@ def run_loop(corner, code, name="loop", stop=30e-6, settle=12e-6, reference_end=
         supply=SUPPLY[start], uic="uic" if start == "step" else "",
         trim_pins=trim_pins(code), trim_nodes=" ".join(f"trim{bit}" for bit in range(11, -1, -1)),
         initial=initial, temp=temp, stop=stop, settle=settle,
-        idd_from=reference_end - 4e-6, idd_to=reference_end)
+        idd_from=reference_end - 4e-6, idd_to=reference_end, vc_at=reference_end - 2e-9)
     folder = run_folder(corner, name)
     text, cpu = sim.run(folder, name, deck)
     value = sim.figures(text, ["loop_idd_avg", "loop_vf_min", "loop_vc_end"])
@@ -269,7 +269,7 @@ def start_nodes(corner, v_c, v_f, vdd):
     return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes)
 
 
-def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=12e-6, settle=6e-6):
+def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=16e-6, settle=8e-6):
     """A loop run that starts with v_c and v_f near their locked values."""
     temp = corner.temp if temp is None else temp
     vdd = corner.vdd if vdd is None else vdd

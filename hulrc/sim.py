@@ -4,17 +4,10 @@ import os
 from pathlib import Path
 import re
 import subprocess
-import threading
-
-from hulrc import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURES = ("error", "timestep too small", "simulation(s) aborted", "could not find", "unknown", " failed!")
-
-
-# benches run their decks from threads, and the merged netlist is written once
-MERGING = threading.Lock()
 
 
 class SimulationError(RuntimeError):
@@ -36,17 +29,9 @@ class Corner:
         self.temp = float(environ["SIGNOFF_TEMP"])
         self.name = environ.get("SIGNOFF_CORNER", "")
 
-    def cells(self):
-        """The cells that signoff supplies, with the extracted fingers merged (see netlist.merge_fingers)."""
-        path = self.folder / "cells_merged.spice"
-        with MERGING:
-            if not path.exists():
-                path.write_text(netlist.merge_fingers(self.netlist.read_text()))
-        return path
-
     def includes(self, *levels):
         """Models, the cells that signoff supplies, then the project's levels above them."""
-        lines = [f'.include "{self.header}"', f'.include "{self.cells()}"']
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{ROOT / level}"' for level in levels]
         return "\n".join(lines)
 
