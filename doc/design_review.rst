@@ -4,8 +4,10 @@ Design review
 Before any circuit was drawn, the plan was worked through concrete cases at
 the worst corner, from the specification and the plan alone, and every fault
 that could be shown with a failing case was recorded. A second pass over the
-plan added cases 9 to 11. The table keeps each case, how bad it was, what the
-design does about it, and the run or test that covers it.
+plan added cases 9 to 11, and a review of the landed loop, read as waveforms,
+netlists and testbenches, added cases 12 to 21. The table keeps each case,
+how bad it was, what the design does about it, and the run or test that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -88,10 +90,11 @@ design does about it, and the run or test that covers it.
        all dies would miss the supply row. The supply bench runs without
        mismatch.
      - serious
-     - Chopping the OTA in step with clk_sc removes the offset. It changes
-       the OTA's input and output and must come before the core is drawn.
-       Not built yet.
-     - open, listed in ``signoff/pending``
+     - The OTA is chopped at its input, its fold nodes and its PMOS mirror,
+       once per clk_sc period, so the offset is modulated and averages out in
+       each 16-clock window. What is left comes from the boosters.
+     - ``ota_residual`` row (30 seeds, extracted); ``ota_offset`` keeps the
+       raw offset
    * - 10
      - In lock the loop follows the R2 bitstream, and single clk_out periods
        come out up to about 15% short, while every row takes the mean over
@@ -110,3 +113,76 @@ design does about it, and the run or test that covers it.
        time to relock from the top rail, which the startup bench measures
        (``settle_us``). The user must gate clk_out until then.
      - ``startup`` at every corner
+   * - 12
+     - The loop at code 0, where R2 never switches, moves -0.128% from 1.08 to
+       1.32 V at ff while the per-period law moves -0.009%, so the supply term
+       lies in the charge transfer.
+     - serious
+     - Split term by term on the fixed-clock bench. The phase gap and the
+       dump switch's lag were the causes. The dump phases now hand over with
+       a gap of a few gate delays and the dump switch is 6/0.13 um. The
+       chopper's kick (case 14) then set the row at ff.
+     - ``charge`` bench (``make charge``); ``supply`` row; ``phases`` margins
+   * - 13
+     - Single clk_out periods in lock spread -9.4% to +25.8% of their mean at
+       typ and -23.9% to +20.1% at ff, because v_c follows the R2 bitstream.
+     - serious
+     - C_int is 1.5 times larger (12.1 pF as two MIMs), which slows the
+       loop and the bitstream ripple on v_c in proportion. The loop bench
+       prints the rms period deviation and its extremes.
+     - ``loop`` prints ``period_rms_pct``, ``period_low_pct``,
+       ``period_high_pct``
+   * - 14
+     - Each chopper swap carries the OTA's input capacitance across v_f minus
+       V_REF. At a phase boundary that is a kick of 2.4 to 4.8% of the branch
+       current, and it sags V_REF through its divider.
+     - serious
+     - The swap comes from the first divider stage, mid-phase, where v_f is
+       near V_REF. The kick is still 0.44% of frequency at ff and 1.08 V and
+       changes by -0.057% from 1.08 to 1.32 V, against a 0.02% budget. The
+       supply row is open.
+     - ``charge`` bench prints ``kick_pct`` per supply and temperature
+   * - 15
+     - Input and fold choppers leave the PMOS mirror unchopped, and its
+       mismatch alone can exceed the residual budget.
+     - serious
+     - The mirror is chopped at its drains, ahead of the PMOS cascodes.
+     - ``ota_residual`` row
+   * - 16
+     - The leaf schematics were grids of symbols with a label on every pin.
+     - minor
+     - Every leaf is drawn with the kit's symbols, in its topology, with
+       wires and a reason beside each device.
+     - rendered and read before commit
+   * - 17
+     - ``make test`` on a fresh machine stopped at a missing pytest.
+     - minor
+     - The Makefile installs ``requirements.txt`` when a package is missing.
+     - ``make test`` in a fresh clone
+   * - 18
+     - The offset bench held v_c at 0.3 V in unity feedback, while the loop
+       holds it at 0.47 V (typ) and 0.38 V (ff).
+     - minor
+     - The offset is now the input at which the output current is zero with
+       the output held at the loop's v_c for the corner.
+     - ``ota_offset``
+   * - 19
+     - Loop runs were ended after a fixed number of seconds, which can fail
+       a good run on a busy machine.
+     - minor
+     - Runs have no wall-clock limit of their own. signoff ends a bench past
+       its minutes.
+     - ``hulrc/sim.py``
+   * - 20
+     - Two near-lock runs at one supply side by side wrote the same VCO ramp
+       folder.
+     - minor
+     - Every run folder carries the name of the run it serves.
+     - ``hulrc/loop.py``
+   * - 21
+     - Plain decks set ``vdd`` after the header that signoff writes, so they
+       ran at 1.2 V at every corner.
+     - serious
+     - The decks take vdd from signoff.
+     - every plain deck
+

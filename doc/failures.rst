@@ -101,15 +101,53 @@ Dump switch loaded the plate
    The first 4 um dump switch put 2.9 fF on the plate, 0.39% of C_S. It was
    cut to 3/0.2 um, and the charge PMOS to 0.3 um, for 2.1 fF (0.29%).
 
-Supply row missed at ss and ff
-   The loop moves -0.101% from 1.08 to 1.32 V at ss and at ff (27 C), against
-   0.1%, and -0.052% at tt. Two changes were tried with the supply bench.
-   Doubling the dump switch to 6/0.2 um (381 Ohm at ss) gave -0.068% at ss
-   and -0.017% at tt but -0.110% at ff. Why ff moved the other way is not
-   known yet. Doubling the R2 switches to 80 um gave -0.095% at ss, and was
-   run at ss only. The dump switch change misses at ff and the R2 change is
-   not shown at tt and ff, so the 3/0.2 um dump switch stays and the row is
-   open.
+Supply row missed at ss and ff (first and second attempts)
+   The first loop moved -0.101% from 1.08 to 1.32 V at ss and at ff (27 C),
+   against 0.1%, and -0.052% at tt. Doubling the dump switch to 6/0.2 um gave
+   -0.068% at ss and -0.017% at tt but -0.110% at ff, and doubling the R2
+   switches to 80 um gave -0.095% at ss (run at ss only).
+
+Phase gap set a supply coefficient (third attempt)
+   We split the charge transfer with a fixed-clock bench (the switched
+   capacitor, R_REF, V_REF and the OTA with its output held, ff at 27 C,
+   R2 shorted, lock taken where the mean of v_f equals V_REF), taking one
+   term away at a time. The whole block moved -0.155% from 1.08 to 1.32 V.
+   Ideal switches and capacitors with ideal phases and a fixed 3 ns gap gave
+   +0.023%, and the same with the real gaps (1.52 ns at 1.08 V, 1.15 ns at
+   1.32 V) gave -0.054%. While neither C_S is on v_f, R_REF discharges C_F
+   alone, and each nanosecond of gap moves the lock by about 0.2% at that
+   frequency, so a gap that shrinks with vdd is a supply coefficient. The
+   dump phases now hand v_f over with a gap of a few gate delays (0.09 to
+   0.24 ns), and the clock is delayed ahead of the latch so that the charge
+   phases keep their margin. The same bench then gave -0.073%. Junction
+   areas and the OTA's input were each worth under 0.01%.
+
+Dump switch lag
+   With the gap gone the dump switch carried the rest, since an ideal dump
+   switch gave +0.030% and the real one -0.072% (ff, R2 shorted). C_S follows
+   v_f through the switch's on-resistance, which doubles from 1.32 to 1.08 V
+   with only about 0.3 V of drive. 6/0.13 um gave -0.038% (R2 shorted) and
+   -0.059% (R2 in) at ff and -0.083% at ss (R2 in), against -0.109% for 3/0.2
+   um. 12/0.13 um moved the other way at ss (+0.128%), through the overlap
+   below.
+
+Charge switch could overlap its dump switch
+   In the first short-gap generator the charge phase started two gate delays
+   after its dump phase fell through vdd/2. With the slow edge of a 12 um dump
+   switch the two conducted together and the supply change jumped to +0.22%
+   (ff, R2 in). A delay cell now waits before each charge phase, and the
+   phases bench prints both margins, which are rows.
+
+Chopper kick
+   With the chopped OTA in the loop the supply bench gave -0.17% at ff
+   (schematic, 16 us near lock). The fixed-clock bench showed why: each swap
+   of the input chopper moves charge between v_f, V_REF and the pair's
+   gates, which lifts the mean of V_REF by 0.37 mV and pulls v_f down, worth
+   about 0.44% of frequency at 1.08 V and 0.38% at 1.32 V (ff, R2 in). The
+   kick's change with supply, -0.057%, is nearly three times the 0.02%
+   budget. Smaller input switches (0.3 um) made it worse (-0.089%), and a C_F
+   twice as large with C_int back at 8 pF cut the kick to 0.36% but not its
+   change (-0.053%).
 
 OTA
 ---
@@ -183,7 +221,66 @@ Mismatch draw moved by netlist order
    later device's mismatch draw and the offset sigma read 0.58 mV instead of
    0.50 mV. The device is netlisted last.
 
+Booster offset left a residual after chopping
+   The chopper swaps the pair, the sinks and the mirror, but the boosters
+   stay with their fold nodes, and their offset moves the sinks' drains,
+   which sit close to triode. With 16/4 um booster pairs and 4/8 um mirrors
+   the chopped residual was 0.093 mV sigma (30 seeds, schematic, typ). 32/4
+   um pairs and 16/8 um mirrors brought it to 0.058 mV.
+
 Capacitor inner node under uic
    cap_cmim puts 55 mOhm in series with its plate. Under uic an .ic on v_c
    alone left the inner node at 0 V, which pulled v_c down at once. The
    startup bench sets both.
+
+Benches
+-------
+
+Plain decks ran at 1.2 V at every corner
+   Each plain deck set ``.param vdd=1.2`` after the header that signoff
+   writes, and ngspice takes the last definition, so ota_noise, ota_offset
+   and the block decks ran at 1.2 V at the slow and fast corners too. The
+   decks now take vdd from signoff. The OTA figures of the first loop's
+   results at slow and fast were at 1.2 V.
+
+Near-lock runs not settled
+   With C_int 1.5 times larger the near-lock runs from the law's start still
+   moved 0.05% between the windows ending at 12 and 16 us (ff). They now run
+   16 us, and the window ending at 16 us is the figure.
+
+Layout
+------
+
+Via boxes lost their cut
+   Via box edges rounded to the 5 nm grid one by one came out 0.195 um wide,
+   and Magic wrote no cut, which split the tails in LVS. Each via's centre is
+   snapped first.
+
+Resistors missing in LVS
+   Magic writes rppd without EXTBlock (111/0). Adding it in the top cell did
+   not help, because Magic reads GDS layers cell by cell, so a script adds it
+   to each resistor cell.
+
+Guard rings against gate contacts
+   The generators' bottom contact row sat 0.21 um from long gate contacts
+   (M1.e wants 0.22 um). The rings have side contacts only, and gates leave
+   through the top.
+
+Wells of the pair units
+   Pair units on different source nets need 1.8 um between wells (NW.b1).
+   They are 1.9 um apart.
+
+Booster row wider than the OTA
+   After the boosters grew, their row was 187 um against a fixed OTA width of
+   156 um and covered the lanes, which shorted vdd to pbias. The OTA width
+   now follows its widest row, and the dump switches' straps are placed from
+   their sizes.
+
+Floating wells on the dummies
+   LVS passed, since shorted dummies are dropped, but the extracted netlist
+   showed well nets on the lower dummies. Their body jog now joins the drop.
+
+Operating point at -40 C on the extracted core
+   The joints between resistor segments left ngspice a singular matrix at
+   -40 C, and the transient fallback gave -269 mV of offset. The OTA decks
+   add a 1e12 Ohm shunt on every node.

@@ -1,10 +1,10 @@
 # hulrc_core: the chopped OTA with C_int and the switched capacitor, drawn on the kit's generators
 
 # sizes (um); the pair, tails and sinks are split into equal units
-set ci_side 63.5
+set ci_side 51.8
 # C_int in parallel MIMs, since one would pass 5625 um2 (MIM.g)
 set ci_count 2
-set cf_side 41.8
+set cf_side 59.1
 set cs_side 22.3
 set sc_pmos {w 0.3 l 0.13 nf 1}
 set sc_nmos {w 3 l 0.13 nf 2}
@@ -14,7 +14,7 @@ set sink_unit {w 20 l 6 nf 4}
 set cascode {w 15 l 3 nf 8}
 set mirror {w 8 l 3 nf 6}
 set mirror_cascode {w 8 l 2 nf 4}
-set chop_in {w 1 l 0.13 nf 1}
+set chop_in {w 2 l 0.13 nf 2}
 set chop_fold {w 4 l 0.13 nf 1}
 set chop_mirror {w 4 l 0.13 nf 2}
 set boost_tail {w 4.6 l 4 nf 1}

@@ -222,19 +222,19 @@ text_size_3=0}
 C {devices/lab_pin.sym} 350 200 0 1 {name=l15 lab=vss text_size_0=0}
 C {sg13g2_pr/rppd.sym} 350 310 0 0 {name=RN2 w=2u l=115.4u model=rppd body=vss spiceprefix=X b=0 m=1 value=15k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/sg13_lv_nmos.sym} -115 -390 0 0 {name=MCI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} -115 -390 0 0 {name=MCI1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=1.36p pd=4.68u ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} -95 -390 0 1 {name=l16 lab=vss text_size_0=0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 75 -270 2 1 {name=MCI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 75 -270 2 1 {name=MCI2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=1.36p pd=4.68u ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} 95 -270 0 1 {name=l17 lab=vss text_size_0=0}
-C {sg13g2_pr/sg13_lv_nmos.sym} -115 -270 2 1 {name=MCI3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} -115 -270 2 1 {name=MCI3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=1.36p pd=4.68u ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} -95 -270 0 1 {name=l18 lab=vss text_size_0=0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 75 -390 0 0 {name=MCI4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 75 -390 0 0 {name=MCI4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=1.36p pd=4.68u ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} 95 -390 0 1 {name=l19 lab=vss text_size_0=0}
@@ -298,8 +298,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -750 -345 0 0 {name=MCM4 l=0.13u w=8u ng=2 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} -730 -345 0 1 {name=l33 lab=vdd text_size_0=0}
-C {sg13g2_pr/cap_cmim.sym} 650 -100 0 0 {name=CI1 model=cap_cmim w=63.5u l=63.5u m=1 spiceprefix=X text_size_6=0 text_size_5=0}
-C {sg13g2_pr/cap_cmim.sym} 730 -100 0 0 {name=CI2 model=cap_cmim w=63.5u l=63.5u m=1 spiceprefix=X text_size_6=0 text_size_5=0}
+C {sg13g2_pr/cap_cmim.sym} 650 -100 0 0 {name=CI1 model=cap_cmim w=51.8u l=51.8u m=1 spiceprefix=X text_size_6=0 text_size_5=0}
+C {sg13g2_pr/cap_cmim.sym} 730 -100 0 0 {name=CI2 model=cap_cmim w=51.8u l=51.8u m=1 spiceprefix=X text_size_6=0 text_size_5=0}
 C {sg13g2_pr/rppd.sym} -1290 -650 0 0 {name=RBT1 w=0.5u l=646.2u model=rppd body=vss spiceprefix=X b=0 m=1 value=332k
 text_size_5=0 text_size_6=0}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1310 -560 0 0 {name=MBT1 l=4u w=4.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.56p as=1.56p pd=9.88u ps=9.88u
@@ -411,15 +411,15 @@ T {wide for headroom,
 area for offset} 460 185 0 0 0.25 0.25 {}
 T {0.13 V drop, most
 of the sink noise} 460 295 0 0 0.25 0.25 {}
-T {C_int, two 6.0 pF halves (12.1 pF):
-Gm/C of 2e6 keeps the bitstream
-ripple on v_c down} 745 -30 0 0 0.25 0.25 {}
+T {C_int, two 4.0 pF halves (8.1 pF)
+for Gm/C of 3e6} 745 -30 0 0 0.25 0.25 {}
 T {load degeneration} -790 -665 0 0 0.25 0.25 {}
 T {long for 1/f, keeps
 MPC1 saturated at ff} -790 -575 0 0 0.25 0.25 {}
 T {boosted cascode,
 wide for VDS at ff} -790 -85 0 0 0.25 0.25 {}
-T {input chopper} -120 -205 0 0 0.25 0.25 {}
+T {input chopper, 4 um: a fast swap
+keeps the kick off the supply} -120 -205 0 0 0.25 0.25 {}
 T {fold chopper} -120 120 0 0 0.25 0.25 {}
 T {mirror chopper} -790 -270 0 0 0.25 0.25 {}
 T {in each booster RBT sets 0.36 uA; pair and mirror are large

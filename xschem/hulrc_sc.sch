@@ -56,7 +56,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd 
 text_size_3=0}
 C {devices/lab_pin.sym} 480 -100 0 1 {name=l9 lab=vss text_size_0=0}
 C {sg13g2_pr/cap_cmim.sym} 920 40 0 0 {name=C2 model=cap_cmim w=22.3e-6 l=22.3e-6 m=1 spiceprefix=X text_size_6=0}
-C {sg13g2_pr/cap_cmim.sym} 120 50 0 0 {name=C3 model=cap_cmim w=41.8e-6 l=41.8e-6 m=1 spiceprefix=X text_size_6=0}
+C {sg13g2_pr/cap_cmim.sym} 120 50 0 0 {name=C3 model=cap_cmim w=59.1e-6 l=59.1e-6 m=1 spiceprefix=X text_size_6=0}
 C {devices/lab_wire.sym} -300 -160 0 0 {name=l10 lab=top_a}
 C {devices/lab_wire.sym} 700 -160 0 0 {name=l11 lab=top_b}
 C {devices/lab_pin.sym} -20 -240 0 0 {name=l12 lab=phi1_b}
@@ -73,6 +73,7 @@ T {C_S, 0.75 pF} -410 -30 0 0 0.25 0.25 {}
 T {same as M1} 590 -262 0 0 0.25 0.25 {}
 T {same as M2} 590 -122 0 0 0.25 0.25 {}
 T {C_S, 0.75 pF} 910 -30 0 0 0.25 0.25 {}
-T {C_F, 2.63 pF or 3.5 C_S} 135 -40 0 0 0.25 0.25 {}
+T {C_F, 5.2 pF or 7 C_S: halves the ripple
+that the chopper and the bitstream see} 135 -40 0 0 0.25 0.25 {}
 T {plate junctions and switch overlap add 2.1 fF, under 0.3% of C_S} -480 160 0 0 0.25 0.25 {}
 T {undrawn bulks are at vss (NMOS) and vdd (PMOS)} -480 190 0 0 0.25 0.25 {}
