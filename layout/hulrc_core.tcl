@@ -240,6 +240,7 @@ proc rtap {name end} {
 set side_ci [expr {$ci_side + 1.2}]
 set side_cf [expr {$cf_side + 1.2}]
 set side_cs [expr {$cs_side + 1.2}]
+set cap_w [expr {max($side_ci, $side_cf, 2 * $side_cs + $gap)}]
 set y_ci [expr {$rail + 1.0}]
 set y_cf [expr {$y_ci + $ci_count * ($side_ci + $gap)}]
 set y_cs [expr {$y_cf + $side_cf + $gap}]
@@ -304,12 +305,12 @@ set boost_row [list XMBT1 pmos $boost_tail 0 XMB11 pmos $boost_pair 2.5 XMB21 pm
 set lane_pitch 0.8
 set lanes_left {vss vdd chop chop_b pbias nsink pcas fref v_f o1 v_c f1 bo1 st1 sr1}
 set lanes_right {vss vdd f2 bo2 st2 sr2}
-set ota_x0 [expr {$side_ci + 4.0 + [llength $lanes_left] * $lane_pitch}]
+set ota_x0 [expr {$cap_w + 4.0 + [llength $lanes_left] * $lane_pitch}]
 set ota_w [expr {max([row_width $tail_row], [row_width $boost_row]) + 3.6}]
 set ota_cx [expr {$ota_x0 + $ota_w / 2.0}]
 set i 0
 foreach name $lanes_left {
-    set lane_l($name) [expr {$side_ci + 3.0 + $i * $lane_pitch}]
+    set lane_l($name) [expr {$cap_w + 3.0 + $i * $lane_pitch}]
     incr i
 }
 set i 0
@@ -458,16 +459,24 @@ net [track $ch_bc 5] {{XMC1 g}} [list $lane_l(bo1)]
 net [track $ch_bc 6] {{XMC2 g}} [list $lane_r(bo2)]
 
 # input chopper
-net [track $ch_bc 0] {{XMCI1 d} {XMCI4 d}}
-net [track $ch_bc 1] {{XMCI3 d} {XMCI2 d}} [list $lane_l(v_f)]
+# With two fingers the middle contact sits on the lower strap (s), which is the schematic's
+# drain, so the inputs drop from it and the outer contacts (d) rise to the pair's gates.
+# The rising tap keeps left of the gate riser, and the inputs keep clear of the a1 drops.
+foreach unit {XMCI1 XMCI2 XMCI3 XMCI4} {
+    set outward [expr {[cx $unit] < $ota_cx ? -0.35 : 0.35}]
+    set chop_in_pin($unit) [list $unit s [expr {[cx $unit] + $outward}]]
+    set chop_out_pin($unit) [list $unit d [expr {[cx $unit] - 0.35}]]
+}
+net [track $ch_bc 0] [list $chop_in_pin(XMCI1) $chop_in_pin(XMCI4)]
+net [track $ch_bc 1] [list $chop_in_pin(XMCI3) $chop_in_pin(XMCI2)] [list $lane_l(v_f)]
 net [expr {$y_c + 0.2}] {{XMCI1 b} {XMCI3 b}} [list $lane_l(vss)]
 net [expr {$y_c + 0.2}] {{XMCI4 b} {XMCI2 b}} [list $lane_r(vss)]
 net [expr {$y_c + 5.5}] {{XMCI3 g} {XMCI4 g}} [list $lane_l(chop)]
 net [expr {$y_c + 6.3}] {{XMCI1 g} {XMCI2 g}} [list $lane_l(chop_b)]
 
 # pair: each unit's ring goes to its source's track, as the body is the source
-set g1_pins {{XMCI1 s} {XMCI3 s}}
-set g2_pins {{XMCI4 s} {XMCI2 s}}
+set g1_pins [list $chop_out_pin(XMCI1) $chop_out_pin(XMCI3)]
+set g2_pins [list $chop_out_pin(XMCI4) $chop_out_pin(XMCI2)]
 set g1u_pins {}
 set g2u_pins {}
 set s1_pins [list {RD a}]
@@ -587,7 +596,8 @@ lane $lane_r(sr2) [track $ch_de 8] [track $ch_fr 11]
 lassign $top_ci x_ci y_ci
 net $y_ci {} [list $x_ci $lane_l(v_c)]
 lane $lane_l(v_c) $y_ci [track $ch_ef 1]
-set y_vf_low [expr {$y_cf - $gap + 0.8}]
+# v_f crosses the left lanes in metal5 midway between C_int and C_F, clear of the tail body track
+set y_vf_low [expr {$y_cf - $gap / 2.0}]
 lane $lane_l(v_f) $y_vf_low [track $ch_bc 1]
 net $y_vf_low {} [list [lindex $top_cf 0] $lane_l(v_f)]
 
@@ -657,7 +667,7 @@ foreach name {chop chop_b pbias nsink pcas fref} {
     set x $lane_l($name)
     portpin $name metal4 [expr {$x - 0.15}] [expr {$rail + 0.8}] [expr {$x + 0.15}] [expr {$rail + 1.4}]
 }
-set x [dict get $dev(XMCI1) dx]
+set x [lindex [pin {*}$chop_in_pin(XMCI1)] 0]
 set y [track $ch_bc 0]
 portpin v_ref metal5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 portpin v_f metal5 [expr {[lindex $top_cf 0] - 0.3}] [expr {$y_vf - 0.3}] [expr {[lindex $top_cf 0] + 0.3}] [expr {$y_vf + 0.3}]
