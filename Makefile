@@ -10,7 +10,7 @@ CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all netlist cosim layout layout-plot test loop signoff clean
+.PHONY: all netlist cosim layout layout-plot test loop charge signoff clean
 
 all: $(PYTHON_DEPS) netlist cosim build/netlist/hulrc_core.spice layout
 
@@ -58,6 +58,10 @@ test: $(PYTHON_DEPS)
 
 loop: all
 	signoff sim signoff/hulrc.toml loop --corner $(CORNER)
+
+# fixed-clock charge-transfer bench: supply term and chopper kick, outside the sign-off
+charge: all
+	signoff sim benches/diagnostics.toml charge --corner $(CORNER)
 
 signoff: all
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

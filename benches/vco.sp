@@ -43,6 +43,7 @@ save v(clk) i(Vdd)
 * tuning curve, 0.25 V level is held longer because it is slow at ss
 tran 0.2n 26u 0 0.2n
 meas tran p0 trig v(clk) val=0.5 rise=1 td=1u targ v(clk) val=0.5 rise=2 td=1u
+meas tran t0end when v(clk)=0.5 rise=2 td=1u
 meas tran p1 trig v(clk) val=0.5 rise=1 td=10.5u targ v(clk) val=0.5 rise=3 td=10.5u
 meas tran p2 trig v(clk) val=0.5 rise=1 td=14.5u targ v(clk) val=0.5 rise=5 td=14.5u
 meas tran p3 trig v(clk) val=0.5 rise=1 td=16.5u targ v(clk) val=0.5 rise=5 td=16.5u
@@ -61,6 +62,10 @@ let level[5] = 0.85
 let level[6] = supply - 0.25
 let level[7] = supply
 let f_vc0p25 = 1e-6 / p0
+* A ring that does not start at 0.25 V gives its second edge after the step.
+if t0end > 10u
+  let f_vc0p25 = 0
+end
 let f_vc0p35 = 2e-6 / p1
 let f_vc0p45 = 4e-6 / p2
 let f_vc0p55 = 4e-6 / p3

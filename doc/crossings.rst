@@ -232,8 +232,9 @@ print 0 when that edge falls after the step at 10 us::
      let f_vc0p25 = 0
    end
 
-These lines were tried on a small deck with known edges, both ways, and have
-not been run in the VCO testbench.
+These lines are now in the VCO testbench. They were tried on a small deck with
+known edges, both ways, and the VCO testbench has not been run again at slow
+and X3 since.
 
 Note also that the operating point of the ramp run fails at the slow corner
 and at X3 (v_c at 0 V), and ngspice starts that run from its transient

@@ -127,9 +127,10 @@ covers it.
      - Single clk_out periods in lock spread -9.4% to +25.8% of their mean at
        typ and -23.9% to +20.1% at ff, because v_c follows the R2 bitstream.
      - serious
-     - C_int is 1.5 times larger (12.1 pF as two MIMs), which slows the
-       loop and the bitstream ripple on v_c in proportion. The loop bench
-       prints the rms period deviation and its extremes.
+     - C_F is twice as large (5.2 pF), which halves the ripple on v_f that
+       the OTA integrates, and the loop keeps its speed. A C_int 1.5 times
+       larger was tried first and left the near-lock runs unsettled at 12 us.
+       The loop bench prints the rms period deviation and its extremes.
      - ``loop`` prints ``period_rms_pct``, ``period_low_pct``,
        ``period_high_pct``
    * - 14
@@ -138,9 +139,9 @@ covers it.
        current, and it sags V_REF through its divider.
      - serious
      - The swap comes from the first divider stage, mid-phase, where v_f is
-       near V_REF. The kick is still 0.44% of frequency at ff and 1.08 V and
-       changes by -0.057% from 1.08 to 1.32 V, against a 0.02% budget. The
-       supply row is open.
+       near V_REF. With 1 um input switches the kick was still 0.44% of
+       frequency (ff, 1.08 V) and changed by -0.057% from 1.08 to 1.32 V.
+       4 um switches and a doubled C_F bring the change to -0.007% (ff).
      - ``charge`` bench prints ``kick_pct`` per supply and temperature
    * - 15
      - Input and fold choppers leave the PMOS mirror unchopped, and its

@@ -145,9 +145,14 @@ Chopper kick
    gates, which lifts the mean of V_REF by 0.37 mV and pulls v_f down, worth
    about 0.44% of frequency at 1.08 V and 0.38% at 1.32 V (ff, R2 in). The
    kick's change with supply, -0.057%, is nearly three times the 0.02%
-   budget. Smaller input switches (0.3 um) made it worse (-0.089%), and a C_F
-   twice as large with C_int back at 8 pF cut the kick to 0.36% but not its
-   change (-0.053%).
+   budget. Smaller input switches (0.3 um) made it worse (-0.089%), so the
+   change comes from how fast the gates settle after a swap, through the
+   switches' on-resistance, which rises as vdd falls. 4 um input switches
+   cut it to -0.030%. A C_F twice as large (5.2 pF) halves the ripple on v_f
+   and with it the kick, and with both the kick is 0.35% of frequency and
+   changes by -0.007% from 1.08 to 1.32 V (ff, R2 in, ``charge`` bench on the
+   schematic). C_int went back to 8.1 pF, since the smaller ripple also
+   narrows the period spread.
 
 OTA
 ---
@@ -244,9 +249,10 @@ Plain decks ran at 1.2 V at every corner
    results at slow and fast were at 1.2 V.
 
 Near-lock runs not settled
-   With C_int 1.5 times larger the near-lock runs from the law's start still
-   moved 0.05% between the windows ending at 12 and 16 us (ff). They now run
-   16 us, and the window ending at 16 us is the figure.
+   With C_int 1.5 times larger (tried for the period spread) the near-lock
+   runs from the law's start still moved 0.05% between the windows ending at
+   12 and 16 us (ff). They now run 16 us, and the window ending at 16 us is
+   the figure.
 
 Layout
 ------

@@ -81,20 +81,50 @@ built yet, are listed in `signoff/pending`, which CI prints.
 | cell | source | contents |
 |---|---|---|
 | hulrc_vco | xschem/hulrc_vco.sch | five-stage current-starved ring with an rppd-defined V-to-I, level-restoring buffer |
-| hulrc_div4 | spice/hulrc_div4.spice | ripple divider of two sg13g2_dfrbp_1, reset by rst_n |
-| hulrc_nonoverlap | spice/hulrc_nonoverlap.spice | cross-coupled sg13g2_nor2_1 with delay cells, two phases and their complements |
-| hulrc_sc | xschem/hulrc_sc.sch | two C_S of 0.75 pF (cap_cmim), their switches, C_F of 2.63 pF |
+| hulrc_div4 | spice/hulrc_div4.spice | ripple divider of two sg13g2_dfrbp_1, and the chopper clock from two more, reset by rst_n |
+| hulrc_nonoverlap | spice/hulrc_nonoverlap.spice | dump phases from a NOR latch on a delayed clock, charge phases gated inside them |
+| hulrc_sc | xschem/hulrc_sc.sch | two C_S of 0.75 pF (cap_cmim), their switches, C_F of 5.2 pF |
 | hulrc_rref | xschem/hulrc_rref.sch | R1, R2 and R3 strips, each shunted by its own switch, and the select inverters |
 | hulrc_vref | xschem/hulrc_vref.sch | four matched rppd units and dummies, V_REF = VDD/4 |
-| hulrc_ota | xschem/hulrc_ota.sch | chopped folded cascode, degenerated PMOS pair, gain-boosted cascodes, C_int of 8.06 pF |
+| hulrc_ota | xschem/hulrc_ota.sch | folded cascode chopped at its input, fold nodes and PMOS mirror, degenerated PMOS pair, gain-boosted cascodes, C_int of 8.05 pF |
 | hulrc_ota_bias | xschem/hulrc_ota_bias.sch | constant-gm bias with start-up, and the nsink, pcas and fref branches for hulrc_ota |
 | hulrc_dsm | rtl/hulrc_dsm.sv | 12-bit first-order delta-sigma modulator |
-| hulrc_core | spice/hulrc_core.spice | OTA and switched capacitor, the block to be drawn |
-| hulrc_top | spice/hulrc_top.spice | the loop, with cparasitic wire loads on every net |
+| hulrc_core | spice/hulrc_core.spice, layout/hulrc_core.tcl | hulrc_ota and hulrc_sc, drawn and extracted |
+| hulrc_top | spice/hulrc_top.spice | the loop, with cparasitic wire loads on the nets between blocks |
 
 The leaf schematics are drawn in xschem and are the sources of those cells.
-`make netlist` writes their netlists to `build/netlist`. The modulator runs in ngspice through d_cosim with a library that Verilator builds
-(`make cosim`).
+`make netlist` writes their netlists to `build/netlist`. The modulator runs in
+ngspice through d_cosim with a library that Verilator builds (`make cosim`).
+
+hulrc_core is drawn by `layout/hulrc_core.tcl`, which places the kit's Magic
+device generators and draws every wire (`make layout`, into
+`build/gds/hulrc_core.gds`). The input pair is split into eight units in a
+common-centroid pair of rows with dummies, the tails and sinks are
+interdigitated, the two C_S sit side by side in one orientation, and the
+choppers are mirrored about the pair. `signoff/hulrc_core.toml` signs the
+cell off on its own (DRC, LVS, capacitance extraction and the OTA noise row),
+and every bench of `signoff/hulrc.toml` that uses the core simulates its
+extraction. `make layout-plot` draws `doc/plots/hulrc_core_layout.png`.
+
+![hulrc_core layout](doc/plots/hulrc_core_layout.png)
+
+## Chopper
+
+The OTA is chopped once per clk_sc period. The chop flop in hulrc_div4 takes
+its state from a toggle on clk_sc and moves it on the next rising edge of the
+first divider stage, which falls in the middle of an SC phase, where v_f sits
+near V_REF, and can never change order with the phases. The input chopper
+swaps the pair's gates, the fold chopper swaps the pair and sink drains
+between the two cascodes, and the mirror chopper swaps the PMOS mirror's
+drains between its cascodes. The offset of the pair, the sinks and the mirror
+is then a square wave two clk_sc periods long, which averages out in every
+16-clock window. What stays is the gain boosters' offset, which moves the fold
+nodes (the ``ota_residual`` row).
+
+Each swap moves charge between v_f, V_REF and the pair's gates, and this kick
+shifts the locked frequency by about 0.35%. It is trimmed out with the rest.
+What must stay small is its change with supply and temperature, which the
+fixed-clock bench `benches/charge.py` prints (`make charge CORNER=fast`).
 
 ## Ports
 
@@ -125,9 +155,11 @@ the mean over such a 16-clock (4 us) window.
 
 ## Set-up and use
 
-The machine needs ngspice 45 with d_cosim, Verilator, xschem, the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the `signoff`
-command. `signoff` is the project's sign-off tool. It runs the benches at the
+The machine needs ngspice 45 with d_cosim, Verilator, xschem, Magic, KLayout's
+Python module (under `$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3, and the `signoff` command. Both commands below install the Python
+packages of `requirements.txt` when one is missing. `signoff` is the project's
+sign-off tool. It runs the benches at the
 corners and holds every figure to the specification, and only its last line
 `SIGNOFF PASS` means signed off. `.ci/run` installs the Python packages, builds
 everything from source, runs the tests and then `signoff run` on each
