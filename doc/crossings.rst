@@ -4,11 +4,13 @@ Corner crossings
 The sign-off corners move process, supply, temperature and the passives
 together, slow with slow and fast with fast. The specification's ranges also
 allow them to cross, so we ran each block's shortest testbench once at four
-crossings before taking the corners as closed. Every figure here comes from the
-schematic (no block is drawn yet) and from a run of
-``signoff sim CONFIG BENCH --corner X`` on the circuits and testbenches of this
-commit. The sign-off corners were run the same way from the same
-configuration, so the columns of each table compare directly.
+crossings before taking the corners as closed. Every figure here comes from a
+run of ``signoff sim CONFIG BENCH --corner X --schematic``, so the drawn core
+is simulated from its schematic here. The VCO, R_REF and V_REF figures were
+made on the circuits of commit 3bacce0, which have not changed since, and the
+phases, OTA, switched capacitor and loop figures on the chopped OTA with its
+final sizes (commit 38bbf5c). The sign-off corners were run the same way from
+the same configuration, so the columns of each table compare directly.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -244,11 +246,11 @@ starting state.
 Divider and phases
 ------------------
 
-The divider must divide by exactly 4 up to the VCO's top frequency, and the
-two phases and their complements must never overlap. The testbench drives the
-divider through a kit buffer at 16 MHz and at 120 MHz, which is above the VCO
-at v_c = vdd in every corner and crossing. The smallest gap is the least of
-the four gaps between one phase turning off and the other turning on.
+The divider must divide by exactly 4 up to the VCO's top frequency. The dump
+phases hand v_f from one C_S to the other with a short gap, and each charge
+phase must start after its own capacitor's dump phase has ended and end
+before it starts again (``charge_start_margin`` at least 0.3 ns and
+``charge_end_margin`` at least 0.5 ns, rows of the project's configuration).
 
 .. list-table:: Phases testbench, ``signoff sim CONFIG phases --corner X``, schematic
    :header-rows: 1
@@ -258,63 +260,39 @@ the four gaps between one phase turning off and the other turning on.
      - X2
      - X3
      - X4
-     - typ
      - slow
      - fast
-   * - Division ratio at 16 MHz
-     - 4
-     - 4
-     - 4
-     - 4
-     - 4
-     - 4
-     - 4
-   * - Division ratio at 120 MHz
-     - 4
-     - 4
-     - 4
-     - 4
-     - 4
-     - 4
-     - 4
-   * - Smallest gap at 16 MHz (ns)
-     - 1.76
-     - 2.45
-     - 2.06
-     - 1.34
-     - 1.59
-     - 2.10
-     - 1.33
-   * - Smallest gap at 120 MHz (ns)
-     - 1.76
-     - 2.45
-     - 2.06
-     - 1.34
-     - 1.59
-     - 2.10
-     - 1.33
-   * - phi1 high time at 16 MHz (ns)
-     - 123.3
-     - 122.6
-     - 122.9
-     - 123.7
-     - 123.4
-     - 122.9
-     - 123.7
-   * - Supply current at 16 MHz (uA)
-     - 2.66
-     - 2.36
-     - 2.29
-     - 3.44
-     - 2.70
-     - 2.34
-     - 3.38
+   * - Divide ratio at 16 MHz and at 120 MHz
+     - 4, 4
+     - 4, 4
+     - 4, 4
+     - 4, 4
+     - 4, 4
+     - 4, 4
+   * - Dump gap (ns)
+     - 0.140
+     - 0.239
+     - 0.232
+     - 0.094
+     - 0.241
+     - 0.091
+   * - Charge start margin (ns)
+     - 0.546
+     - 0.802
+     - 0.693
+     - 0.428
+     - 0.718
+     - 0.415
+   * - Charge end margin (ns)
+     - 1.764
+     - 2.412
+     - 2.061
+     - 1.353
+     - 2.064
+     - 1.351
 
-The divider divides by 4 and the phases keep their gaps at every crossing.
-The gaps stay between 1.34 ns and 2.45 ns. X2 gives the widest, because the
-slow process at 85 C lengthens the delay cells more than at -40 C. The passives
-reach this testbench only through its wire loads, so X3 and X4 follow the
-slow and fast corners closely.
+The divider divides by 4 and both margins hold at every crossing. The
+typical corner was not run with this testbench outside the sign-off run.
 
 R_REF
 -----
@@ -461,14 +439,151 @@ the supply alone (-1.28 ppm at 1.08 V and -1.57 ppm at 1.32 V) and not on
 temperature or the resistor corner. The current follows the sheet resistance
 and the supply, from 4.86 uA at X2 to 7.25 uA at the fast corner.
 
-Not run at the crossings yet
-----------------------------
+OTA
+---
 
-The OTA (``ota_noise.sp``), the switched capacitor (``sc.sp``) and the
-near-lock loop are being changed, so none of them has been run at the
-crossings. The same configuration takes them once they settle, the two decks
-as plain benches and the loop as its command bench with its cells. Until then
-the crossings are closed only for the VCO, the divider and phases, R_REF and
-V_REF. For the OTA, the input pair headroom (43 mV at the slow corner) is the
-figure to watch at X3. For the loop, X3 and X4 carry the widest spread of VCO
-gain shown above.
+The OTA testbench holds the chopper in one state and the switched
+capacitor's phases off, and runs the core's OTA in unity feedback. The
+specification's noise limit is 30 uVrms from 10 Hz to 100 kHz.
+
+.. list-table:: OTA testbench, ``signoff sim CONFIG ota_noise --corner X --schematic``
+   :header-rows: 1
+
+   * - Figure
+     - X1
+     - X2
+     - X3
+     - X4
+   * - Noise, 10 Hz to 100 kHz (uVrms)
+     - 28.3
+     - 33.4
+     - 22.3
+     - 30.8
+   * - Gm (uS)
+     - 26.1
+     - 22.0
+     - 27.6
+     - 22.0
+   * - Systematic offset (mV)
+     - 0.279
+     - 0.932
+     - 0.011
+     - 0.213
+   * - Input pair headroom (mV)
+     - 164
+     - 48
+     - 63
+     - 316
+   * - Supply current, OTA and bias (uA)
+     - 25.7
+     - 24.0
+     - 21.7
+     - 25.2
+
+The OTA misses the noise limit at the two hot crossings with slow resistors,
+X2 (33.4 uVrms) and X4 (30.8 uVrms). The resistors' thermal noise (sink,
+degeneration and tail resistors) grows with temperature and with the sheet
+resistance, and the sign-off corners pair hot with fast resistors. X2 also
+has the largest systematic offset, 0.93 mV, which the chopper removes in the
+loop. Both misses are listed in ``signoff/pending`` until the OTA is mended.
+
+Switched capacitor
+------------------
+
+The switched-capacitor testbench drives hulrc_sc at 4 MHz into 50 kOhm from
+its own phase generator and checks that the charge taken from the supply in
+a period equals the charge into the load.
+
+.. list-table:: Switched-capacitor testbench, ``signoff sim CONFIG sc --corner X --schematic``
+   :header-rows: 1
+
+   * - Figure
+     - X1
+     - X2
+     - X3
+     - X4
+   * - Mean v_f (V)
+     - 0.243
+     - 0.282
+     - 0.243
+     - 0.345
+   * - v_f ripple (mV)
+     - 112
+     - 104
+     - 110
+     - 130
+   * - Charge a period, supply and load (fC)
+     - 1215, 1215
+     - 1410, 1410
+     - 1214, 1214
+     - 1726, 1726
+
+The charge balances to 0.1 fC at every crossing, so no charge leaks past the
+switches.
+
+Loop near lock
+--------------
+
+The near-lock testbench trims at 27 C on the per-period law, then starts the
+loop near lock at the crossing's own temperature and supply, at the grid code,
+and runs 16 us (``benches/near_lock.py``). The main function row allows ±3%.
+
+.. list-table:: Near-lock loop, ``signoff sim CONFIG near_lock --corner X --schematic``
+   :header-rows: 1
+
+   * - Figure
+     - X1
+     - X2
+     - X3
+     - X4
+   * - Trimmed and grid code
+     - 3812, 3840
+     - 1158, 1280
+     - 3816, 3840
+     - 1154, 1280
+   * - Locked frequency (MHz)
+     - 16.375
+     - 16.049
+     - 16.096
+     - 16.135
+   * - Against 16 MHz (%)
+     - +2.34
+     - +0.31
+     - +0.60
+     - +0.85
+   * - Last windows' agreement (%)
+     - 0.0072
+     - 0.0006
+     - 0.0118
+     - 0.0066
+   * - v_c (V)
+     - 0.401
+     - 0.483
+     - 0.490
+     - 0.470
+   * - Lowest v_f (V)
+     - 0.135
+     - 0.187
+     - 0.138
+     - 0.226
+   * - Shortest clk_out period (ns)
+     - 47.7
+     - 57.8
+     - 46.5
+     - 57.9
+   * - RMS period deviation (%)
+     - 10.6
+     - 2.8
+     - 11.3
+     - 2.6
+   * - CPU time (s)
+     - 806
+     - 782
+     - 837
+     - 851
+
+The loop locks at every crossing and stays within the ±3% of the main
+function row. With fast resistors (X1, X3) the trimmed code is above 3800,
+close to the end of the code range, and the grid code 3840 leaves R2 out for
+one clock in sixteen, which gives the widest period spread. X1 is the tightest
+case for the function row at +2.34%.
