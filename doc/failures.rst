@@ -122,6 +122,15 @@ Phase gap set a supply coefficient (third attempt)
    phases keep their margin. The same bench then gave -0.073%. Junction
    areas and the OTA's input were each worth under 0.01%.
 
+Drift regressed with the chopper
+   The CI run of commit 38bbf5c (extracted core) gave drift of +0.36% (typ),
+   -0.41% (slow) and +1.27% at 85 C and -0.83% at -40 C at fast, against
+   -0.26%, -0.22% and -0.26% for the unchopped loop. The frequency now rises
+   with temperature at every corner, most at fast, where the grid code is
+   3840. The chopper's kick is the new term of that size, but its -40 and
+   85 C points have not been run, so the cause is not split yet and the row
+   is open.
+
 Dump switch lag
    With the gap gone the dump switch carried the rest, since an ideal dump
    switch gave +0.030% and the real one -0.072% (ff, R2 shorted). C_S follows
@@ -251,8 +260,8 @@ Plain decks ran at 1.2 V at every corner
 Near-lock runs not settled
    With C_int 1.5 times larger (tried for the period spread) the near-lock
    runs from the law's start still moved 0.05% between the windows ending at
-   12 and 16 us (ff). They now run 16 us, and the window ending at 16 us is
-   the figure.
+   12 and 16 us (ff). With C_int back at 8.1 pF they run 12 us again, since
+   the extracted core made the 16 us runs too long for CI.
 
 Layout
 ------
@@ -290,3 +299,15 @@ Operating point at -40 C on the extracted core
    The joints between resistor segments left ngspice a singular matrix at
    -40 C, and the transient fallback gave -269 mV of offset. The OTA decks
    add a 1e12 Ohm shunt on every node.
+
+CI time with the extracted core
+   Magic extracts every finger as a device of its own (180 MOS in the core
+   against 38 in its schematic) plus 1063 coupling capacitors, and a 30 us
+   loop run took 3716 s of CPU at typ against about 1350 s on the
+   schematic. The CI run of commit 38bbf5c took more than 100 minutes on 8
+   cores, and the slow and fast loop benches ran into their 100-minute limit
+   at 24.4 us (the machine also carried the crossing runs for its first 30
+   minutes). Merging the fingers back into one device each made a 4 us run
+   24% faster, but the runs differed by 1.8% in period during pull-in, so it
+   was not kept. The near-lock runs are back at 12 us and the loop benches
+   have 115 minutes.

@@ -269,7 +269,7 @@ def start_nodes(corner, v_c, v_f, vdd):
     return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes)
 
 
-def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=16e-6, settle=8e-6):
+def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=12e-6, settle=6e-6):
     """A loop run that starts with v_c and v_f near their locked values."""
     temp = corner.temp if temp is None else temp
     vdd = corner.vdd if vdd is None else vdd

@@ -33,45 +33,22 @@ same supply.
 
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet. The
-corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap wcs)
-and fast (ff, 1.32 V, 85 C, res and cap bcs).
+The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap
+wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs). Every bench that uses
+hulrc_core simulates its extracted layout (capacitance only), and the rest
+of the loop is simulated from its schematics with estimated wire loads.
 
-Figures are from the CI run of `signoff run signoff/hulrc.toml` on this
-commit's design (schematic; the table is also written to
-`build/signoff/hulrc/spec/table.md`). Loop runs use the grid code nearest the
-code trimmed at 27 C: 2304 at typ, 768 at slow and 3584 at fast.
+Figures are from `.ci/run` on a clean clone of commit 38bbf5c, whose design
+is the design of this commit (later commits change documents, the pending
+list and bench minutes). The table is also written to
+`build/signoff/hulrc/spec/table.md`.
 
-| row | limit | typ | slow | fast | status |
-|---|---|---|---|---|---|
-| function_typ, function: locked frequency against 16 MHz (%) | ±3 | +1.108 | +1.843 | +0.610 | met |
-| lock: worst window from 12 us against the one ending at 28 us (%) | 0.1 | 0.0006 | 0.0097 | 0.0038 | met |
-| startup: the same with v_c starting at vdd (%) | 0.1 | 0.0057 | 0.0154 | 0.0013 | met |
-| drift: -40 C and 85 C against 27 C, fixed code (%) | ±0.5 | -0.263 | -0.223 | -0.263 | met, schematic only |
-| supply: 1.32 V against 1.08 V, 27 C (%) | ±0.1 | -0.052 | -0.101 | -0.101 | open |
-| ota_noise: 10 Hz to 100 kHz, input-referred (uVrms) | 30 | 26.6 | 24.4 | 27.9 | met, schematic only |
-| freq_noise: estimate from the OTA's .noise (ppm) | reported | 118 | 120 | 113 | stretch |
-| ota_offset: sigma of 30 seeds (mV) | 2 | 0.50 | | | met, schematic only |
-| supply_current at 1.2 V (uA) | 100 | 44.8 | | | met |
+@@TABLE@@
 
-Other figures printed by the same run:
-
-| figure | typ | slow | fast | bench |
-|---|---|---|---|---|
-| locked frequency (MHz) | 16.177 | 16.295 | 16.098 | loop |
-| time to stay within 0.1%, from power-up (us) | 4.4 | 5.6 | 6.3 | loop |
-| time to stay within 0.1%, from v_c at vdd (us) | 4.5 | 6.2 | 5.5 | startup |
-| shortest clk_out period after 12 us (ns) | 56.0 | 55.6 | 47.3 | loop |
-| lowest v_f after 12 us (V) | 0.101 | 0.158 | 0.101 | loop |
-| OTA systematic offset (mV) | 0.028 | 0.013 | 0.219 | ota_noise |
-| OTA input pair headroom (mV) | 182 | 43 | 333 | ota_noise |
-| OTA Gm (uS) | 24.6 | 23.1 | 26.3 | ota_noise |
-| CPU time of one 30 us loop run (s) | 1096 | 1086 | 1105 | loop |
-
-The whole CI run took 35 minutes on 8 cores (about 250 minutes of CPU), and CPU
-times grow by a few percent when every core is busy. The
-model, the trim confirmation and the modulator's own benches and flow are not
-built yet, so those rows are open.
+The drawn core on its own (`signoff run signoff/hulrc_core.toml`, extracted):
+zero DRC errors, LVS match, 61273 um2, 2624 fF of wiring, OTA noise 26.6,
+24.4 and 28.1 uVrms at typ, slow and fast, and the planted layout fault
+caught by LVS.
 
 The rows that are not met, and every part of the specification that is not
 built yet, are listed in `signoff/pending`, which CI prints.
