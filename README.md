@@ -43,7 +43,48 @@ is the design of this commit (later commits change documents, the pending
 list and bench minutes). The table is also written to
 `build/signoff/hulrc/spec/table.md`.
 
-@@TABLE@@
+| row | limit | typ | slow | fast | status |
+|---|---|---|---|---|---|
+| function_typ, function: locked frequency against 16 MHz (%) | ±3 | +0.814 | timed out | timed out | met at typ (startup gives -1.231 slow, +1.442 fast) |
+| lock: worst window from 12 us against the one ending at 28 us (%) | 0.1 | 0.0005 | timed out | timed out | met at typ |
+| startup: the same with v_c starting at vdd (%) | 0.1 | 0.0055 | 0.0045 | 0.0033 | met |
+| drift: -40 C and 85 C against 27 C, fixed code (%) | ±0.5 | +0.363 | -0.409 | +1.273 | missed at fast, open |
+| supply: 1.32 V against 1.08 V, 27 C (%) | ±0.1 | -0.010 | not finished | not finished | open |
+| ota_noise: 10 Hz to 100 kHz, input-referred (uVrms) | 30 | 26.6 | 24.4 | 28.1 | met |
+| freq_noise: estimate from the OTA's .noise (ppm) | reported | 118 | 121 | 114 | stretch |
+| ota_offset: sigma of 30 seeds, raw (mV) | 2 | 0.654 | | | met |
+| ota_residual: mean ± 3 sigma of 30 seeds, chopped (mV) | ±0.2 | +0.170, -0.125 | | | met |
+| charge_start_margin (ns) | 0.3 min | 0.513 | 0.718 | 0.415 | met |
+| charge_end_margin (ns) | 0.5 min | 1.594 | 2.064 | 1.351 | met |
+| supply_current at 1.2 V (uA) | 100 | 46.0 | | | met |
+
+The slow and fast loop benches ran into their 100-minute limit at 24.4 us on
+that run, with the crossing runs sharing the machine for its first 30
+minutes, so their function and lock figures are missing. The startup bench
+locks at every corner (figures above). The drift row regressed with the
+chopper at fast (Design failures, drift regressed with the chopper).
+
+Other figures printed by the same run:
+
+| figure | typ | slow | fast | bench |
+|---|---|---|---|---|
+| trimmed and grid code | 2526, 2560 | 1153, 1280 | 3801, 3840 | loop |
+| locked frequency (MHz) | 16.130 | 15.803 | 16.231 | loop (typ), startup |
+| time to stay within 0.1%, from power-up (us) | 6.4 | | | loop |
+| time to stay within 0.1%, from v_c at vdd (us) | 4.9 | 4.9 | 8.3 | startup |
+| shortest clk_out period after 12 us (ns) | 56.0 | | | loop |
+| clk_out periods, rms and extremes against their mean (%) | 5.96, -9.6 to +11.2 | | | loop |
+| lowest v_f after 12 us (V) | 0.183 | | | loop |
+| OTA systematic offset (mV) | 0.031 | 0.013 | 0.251 | ota_noise |
+| OTA input pair headroom (mV) | 182 | 43 | 334 | ota_noise |
+| OTA Gm (uS) | 24.5 | 23.1 | 26.3 | ota_noise |
+| CPU time of one 30 us loop run (s) | 3716 | | | loop |
+
+The period spread at typ fell from 9.2% rms (-9.4% to +25.8%) in the first
+loop to 5.96% rms. At the crossings with fast resistors, where the grid code
+is 3840, it is 10.6 to 11.3% rms, and the shortest period is 46.5 ns (X3,
+schematic near-lock run in `doc/crossings.rst`).
+
 
 The drawn core on its own (`signoff run signoff/hulrc_core.toml`, extracted):
 zero DRC errors, LVS match, 61273 um2, 2624 fF of wiring, OTA noise 26.6,
@@ -111,15 +152,15 @@ fixed-clock bench `benches/charge.py` prints (`make charge CORNER=fast`).
 | rst_n | input | active-low reset of the divider and the modulator |
 | trim[11:0] | input | R2 code, static after trim |
 | sel_r1, sel_r3 | input | segment selects, 1 = in circuit, held at 1 |
-| clk_out | output | 16 MHz mean over 16 modulator clocks; single periods are as short as 47.3 ns (fast corner), so logic on clk_out must close at 47 ns |
+| clk_out | output | 16 MHz mean over 16 modulator clocks; single periods are as short as 46.5 ns (crossing X3), so logic on clk_out must close at 46 ns |
 
 While rst_n is low the divider stops, v_f decays and the OTA drives v_c to the
 top rail, so clk_out runs at the VCO's top frequency (74 MHz at typ and 87 MHz
 at fast, from the VCO bench `benches/vco.sp`). After release the loop pulls in
 from the rail. The startup bench starts from a supply step with v_c at vdd
 and releases rst_n at 1.5 us, and the loop stays within 0.1% of its final
-frequency from 3.0 us (typ), 4.7 us (slow) and 4.0 us (fast) after the
-release. Logic on clk_out must be held off until then.
+frequency from 3.4 us (typ), 3.4 us (slow) and 6.8 us (fast) after the
+release (CI run of commit 38bbf5c, extracted core). Logic on clk_out must be held off until then.
 
 ## Trim
 
