@@ -102,27 +102,26 @@ def supply_change_pct(low, high):
     return error_pct(high, low)
 
 
-def shortest_period(out_edges, start):
-    """Shortest output period that begins at or after start."""
+def periods_after(out_edges, start, count=1):
+    """Output periods that begin at or after start; at least count of them."""
     edges = np.asarray(out_edges, dtype=float)
     edges = edges[edges >= start]
-    if edges.size < 2:
-        raise ValueError(f"fewer than two output edges after {start:g} s")
+    if edges.size < count + 1:
+        raise ValueError(f"fewer than {count + 1} output edges after {start:g} s")
     periods = np.diff(edges)
     if np.any(periods <= 0):
         raise ValueError("edges are not strictly increasing")
-    return float(periods.min())
+    return periods
+
+
+def shortest_period(out_edges, start):
+    """Shortest output period that begins at or after start."""
+    return float(periods_after(out_edges, start).min())
 
 
 def period_spread(out_edges, start):
     """RMS deviation and span of single output periods after start, in % of their mean."""
-    edges = np.asarray(out_edges, dtype=float)
-    edges = edges[edges >= start]
-    if edges.size < 3:
-        raise ValueError(f"fewer than three output edges after {start:g} s")
-    periods = np.diff(edges)
-    if np.any(periods <= 0):
-        raise ValueError("edges are not strictly increasing")
+    periods = periods_after(out_edges, start, count=2)
     deviation = (periods / periods.mean() - 1.0) * 100.0
     return float(np.sqrt(np.mean(deviation ** 2))), float(deviation.min()), float(deviation.max())
 
