@@ -120,8 +120,9 @@ covers it.
      - serious
      - Split term by term on the fixed-clock bench. The phase gap and the
        dump switch's lag were the causes. The dump phases now hand over with
-       a gap of a few gate delays and the dump switch is 6/0.13 um. The
-       chopper's kick (case 14) then set the row at ff.
+       a gap of a few gate delays and the dump switch is 6/0.13 um, and with
+       the chopper's kick in hand (case 14) the row is met at every corner
+       (-0.010%, +0.003%, -0.035%, extracted).
      - ``charge`` bench (``make charge``); ``supply`` row; ``phases`` margins
    * - 13
      - Single clk_out periods in lock spread -9.4% to +25.8% of their mean at

@@ -161,7 +161,9 @@ Chopper kick
    and with it the kick, and with both the kick is 0.35% of frequency and
    changes by -0.007% from 1.08 to 1.32 V (ff, R2 in, ``charge`` bench on the
    schematic). C_int went back to 8.1 pF, since the smaller ripple also
-   narrows the period spread.
+   narrows the period spread. With these sizes the supply row is met on the
+   extracted core: -0.010% (typ), +0.003% (slow) and -0.035% (fast), from the
+   CI run of commit 38bbf5c with 16 us near-lock runs.
 
 OTA
 ---

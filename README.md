@@ -49,7 +49,7 @@ list and bench minutes). The table is also written to
 | lock: worst window from 12 us against the one ending at 28 us (%) | 0.1 | 0.0005 | timed out | timed out | met at typ |
 | startup: the same with v_c starting at vdd (%) | 0.1 | 0.0055 | 0.0045 | 0.0033 | met |
 | drift: -40 C and 85 C against 27 C, fixed code (%) | ±0.5 | +0.363 | -0.409 | +1.273 | missed at fast, open |
-| supply: 1.32 V against 1.08 V, 27 C (%) | ±0.1 | -0.010 | not finished | not finished | open |
+| supply: 1.32 V against 1.08 V, 27 C (%) | ±0.1 | -0.010 | +0.003 | -0.035 | met |
 | ota_noise: 10 Hz to 100 kHz, input-referred (uVrms) | 30 | 26.6 | 24.4 | 28.1 | met |
 | freq_noise: estimate from the OTA's .noise (ppm) | reported | 118 | 121 | 114 | stretch |
 | ota_offset: sigma of 30 seeds, raw (mV) | 2 | 0.654 | | | met |
