@@ -311,5 +311,7 @@ CI time with the extracted core
    at 24.4 us (the machine also carried the crossing runs for its first 30
    minutes). Merging the fingers back into one device each made a 4 us run
    24% faster, but the runs differed by 1.8% in period during pull-in, so it
-   was not kept. The near-lock runs are back at 12 us and the loop benches
-   have 115 minutes.
+   was not kept. The whole .ci/run took 1 hour 57 minutes. The loop
+   configuration now simulates the core from its schematic, so CI stays
+   inside its time limit, and the extracted core is signed off on its own
+   configuration. The near-lock runs are back at 12 us.

@@ -34,14 +34,15 @@ same supply.
 ## Results
 
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap
-wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs). Every bench that uses
-hulrc_core simulates its extracted layout (capacitance only), and the rest
-of the loop is simulated from its schematics with estimated wire loads.
+wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
 Figures are from `.ci/run` on a clean clone of commit 38bbf5c, whose design
-is the design of this commit (later commits change documents, the pending
-list and bench minutes). The table is also written to
-`build/signoff/hulrc/spec/table.md`.
+is the design of this commit. In that run every bench that used hulrc_core
+simulated its extracted layout (capacitance only), with 16 us near-lock runs,
+and the run took 1 hour 57 minutes on 8 cores, over CI's limit. Since then the
+loop configuration simulates the core from its schematic and the near-lock
+runs last 12 us, so later CI runs give schematic figures for the loop rows.
+The extracted core is signed off on its own in `signoff/hulrc_core.toml`.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
@@ -120,9 +121,9 @@ device generators and draws every wire (`make layout`, into
 common-centroid pair of rows with dummies, the tails and sinks are
 interdigitated, the two C_S sit side by side in one orientation, and the
 choppers are mirrored about the pair. `signoff/hulrc_core.toml` signs the
-cell off on its own (DRC, LVS, capacitance extraction and the OTA noise row),
-and every bench of `signoff/hulrc.toml` that uses the core simulates its
-extraction. `make layout-plot` draws `doc/plots/hulrc_core_layout.png`.
+cell off on its own (DRC, LVS, capacitance extraction and the OTA noise row).
+`signoff/hulrc.toml` simulates the core from its schematic, because the
+extracted core took CI past its time limit. `make layout-plot` draws `doc/plots/hulrc_core_layout.png`.
 
 ![hulrc_core layout](doc/plots/hulrc_core_layout.png)
 
