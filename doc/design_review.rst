@@ -94,7 +94,8 @@ covers it.
        once per clk_sc period, so the offset is modulated and averages out in
        each 16-clock window. What is left comes from the boosters.
      - ``ota_residual`` row (30 seeds, extracted); ``ota_offset`` keeps the
-       raw offset
+       raw offset; the supply bench at the seed with the largest raw offset
+       (1.37 mV) moved +0.0006% (README, chopper)
    * - 10
      - In lock the loop follows the R2 bitstream, and single clk_out periods
        come out up to about 15% short, while every row takes the mean over

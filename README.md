@@ -145,6 +145,12 @@ shifts the locked frequency by about 0.35%. It is trimmed out with the rest.
 What must stay small is its change with supply and temperature, which the
 fixed-clock bench `benches/charge.py` prints (`make charge CORNER=fast`).
 
+The supply bench was run once outside CI with mismatch on every device, at
+seed 27, whose raw OTA offset (1.37 mV) is the largest of the 30 seeds of
+the ota_offset run in the CI run of commit 38bbf5c (typ, extracted core,
+12 us near-lock runs). It trimmed to code 2230, ran at grid code 2304, and
+moved +0.0006% from 1.08 to 1.32 V.
+
 ## Ports
 
 | pin | direction | description |
