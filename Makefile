@@ -47,21 +47,26 @@ $(COSIM): rtl/hulrc_dsm_cosim.v rtl/hulrc_dsm.sv
 	cd build/cosim && ngspice vlnggen ../../rtl/hulrc_dsm_cosim.v ../../rtl/hulrc_dsm.sv > vlnggen.log 2>&1
 	@test -s $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
-# Python packages, installed once on a machine that lacks them
+# Python packages, installed once on a machine that lacks them. A Python that
+# refuses pip installs (an externally managed system Python) gets a venv in
+# build/venv, which the tests then use.
+VENV := build/venv
 $(PYTHON_DEPS): requirements.txt
 	@mkdir -p build
-	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
+		$(PYTHON) -m pip install -q -r requirements.txt 2>/dev/null || \
+		{ $(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install -q -r requirements.txt; }
 	@touch $@
 
 test: $(PYTHON_DEPS)
-	$(PYTHON) -m pytest -q tests
+	$$(test -x $(VENV)/bin/python && echo $(VENV)/bin/python || echo $(PYTHON)) -m pytest -q tests
 
 loop: all
-	signoff sim signoff/hulrc.toml loop --corner $(CORNER)
+	PATH="$$(test -d $(VENV)/bin && echo $(CURDIR)/$(VENV)/bin:)$$PATH" signoff sim signoff/hulrc.toml loop --corner $(CORNER)
 
 # fixed-clock charge-transfer bench: supply term and chopper kick, outside the sign-off
 charge: all
-	signoff sim benches/diagnostics.toml charge --corner $(CORNER)
+	PATH="$$(test -d $(VENV)/bin && echo $(CURDIR)/$(VENV)/bin:)$$PATH" signoff sim benches/diagnostics.toml charge --corner $(CORNER)
 
 signoff: all
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
