@@ -54,7 +54,7 @@ The extracted core is signed off on its own in `signoff/hulrc_core.toml`.
 | ota_noise: 10 Hz to 100 kHz, input-referred (uVrms) | 30 | 26.6 | 24.4 | 28.1 | met |
 | freq_noise: estimate from the OTA's .noise (ppm) | reported | 118 | 121 | 114 | stretch |
 | ota_offset: sigma of 30 seeds, raw (mV) | 2 | 0.654 | | | met |
-| ota_residual: mean ± 3 sigma of 30 seeds, chopped (mV) | ±0.2 | +0.170, -0.125 | | | met |
+| ota_residual: mean ± 3 sigma of 30 seeds, chopped (mV) | ±0.2 | +0.170, -0.125 (from the 30 samples' run logs) | | | met |
 | charge_start_margin (ns) | 0.3 min | 0.513 | 0.718 | 0.415 | met |
 | charge_end_margin (ns) | 0.5 min | 1.594 | 2.064 | 1.351 | met |
 | supply_current at 1.2 V (uA) | 100 | 46.0 | | | met |
