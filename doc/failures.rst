@@ -124,12 +124,19 @@ Phase gap set a supply coefficient (third attempt)
 
 Drift regressed with the chopper
    The CI run of commit 38bbf5c (extracted core) gave drift of +0.36% (typ),
-   -0.41% (slow) and +1.27% at 85 C and -0.83% at -40 C at fast, against
-   -0.26%, -0.22% and -0.26% for the unchopped loop. The frequency now rises
-   with temperature at every corner, most at fast, where the grid code is
-   3840. The chopper's kick is the new term of that size, but its -40 and
-   85 C points have not been run, so the cause is not split yet and the row
-   is open.
+   -0.41% (slow) and +1.27% at 85 C and -0.83% at -40 C at fast. The
+   fixed-clock bench (make charge, fast, schematic) stayed within -0.23% over
+   temperature, while the near-lock loop at code 4095 (schematic) ran 0.87%,
+   1.32% and 2.27% above the per-period law at -40, 27 and 85 C. With the
+   chopper running (benches/chop_residual.sp, a diagnostic outside CI) the
+   OTA's offset is +3.07 mV at ff 85 C extracted, against about 0.2 mV in
+   either static state. The mirror chopper causes nearly all of it: the
+   48/3 um mirror has only 0.27 V of Vgs hot, so the diode-side cascode MPC1
+   runs in triode, the two mirror drains sit up to 133 mV apart, and each
+   swap moves their charge into the output. A 4/4 um mirror (branch
+   mirror-4x4) cut the running offset to +0.16 mV extracted, but its
+   near-lock drift runs did not settle at ss -40 C and one ff run failed to
+   converge at start, so it is not merged yet.
 
 Dump switch lag
    With the gap gone the dump switch carried the rest, since an ideal dump
