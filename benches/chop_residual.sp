@@ -16,6 +16,8 @@ hulrc_core OTA offset with the chopper running, output held at the loop's v_c
 * at different voltages. Here chop toggles every 250 ns, as at 16 MHz, and the
 * offset is the inn voltage at which the mean output current over four chop
 * periods is zero, interpolated between inn = inp - 2 mV and inp + 2 mV.
+* The chop edges are ideal and exactly complementary, so the chop flop's
+* Q to QN skew is not in this figure.
 Vdd vdd 0 {vdd}
 Vref inp 0 {vdd/4}
 Vinn inn 0 {vdd/4 - 0.002}

@@ -125,12 +125,13 @@ Phase gap set a supply coefficient (third attempt)
 Drift regressed with the chopper
    The CI run of commit 38bbf5c (extracted core) gave drift of +0.36% (typ),
    -0.41% (slow) and +1.27% at 85 C and -0.83% at -40 C at fast. The
-   fixed-clock bench (make charge, fast, schematic) stayed within -0.23% over
-   temperature, while the near-lock loop at code 4095 (schematic) ran 0.87%,
-   1.32% and 2.27% above the per-period law at -40, 27 and 85 C. With the
-   chopper running (benches/chop_residual.sp, a diagnostic outside CI) the
-   OTA's offset is +3.07 mV at ff 85 C extracted, against about 0.2 mV in
-   either static state. The mirror chopper causes nearly all of it: the
+   fixed-clock bench (make charge, fast process at 1.2 V, schematic) stayed
+   within -0.23% from -40 to 85 C, while the near-lock loop at code 4095
+   (fast, 1.32 V, schematic) ran 0.87%, 1.32% and 2.27% above the per-period
+   law at -40, 27 and 85 C. With the chopper running (benches/chop_residual.sp,
+   a diagnostic outside CI) the OTA's offset is +2.0 mV at ff 85 C on the
+   schematic, against 0.22 mV in either static state, and +3.07 mV on the
+   extracted core. The mirror chopper causes nearly all of it: the
    48/3 um mirror has only 0.27 V of Vgs hot, so the diode-side cascode MPC1
    runs in triode, the two mirror drains sit up to 133 mV apart, and each
    swap moves their charge into the output. A 4/4 um mirror (branch
