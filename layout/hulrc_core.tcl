@@ -12,7 +12,7 @@ set pair_unit {w 10 l 2 nf 4}
 set tail_unit {w 21.3 l 4 nf 8}
 set sink_unit {w 20 l 6 nf 4}
 set cascode {w 15 l 3 nf 8}
-set mirror {w 8 l 3 nf 6}
+set mirror {w 4 l 4 nf 1}
 set mirror_cascode {w 8 l 2 nf 4}
 set chop_in {w 2 l 0.13 nf 2}
 set chop_fold {w 4 l 0.13 nf 1}

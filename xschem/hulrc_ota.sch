@@ -256,7 +256,7 @@ text_size_3=0}
 C {devices/lab_pin.sym} -95 40 0 1 {name=l23 lab=vss text_size_0=0}
 C {sg13g2_pr/rppd.sym} -900 -650 0 0 {name=RP1 w=1u l=173.1u model=rppd body=vss spiceprefix=X b=0 m=1 value=44.8k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/sg13_lv_pmos.sym} -920 -560 0 0 {name=MP1 l=3u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X ad=10.9p as=10.9p pd=66.7u ps=66.7u
+C {sg13g2_pr/sg13_lv_pmos.sym} -920 -560 0 0 {name=MP1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} -900 -560 0 1 {name=l24 lab=vdd text_size_0=0}
@@ -270,7 +270,7 @@ text_size_3=0}
 C {devices/lab_pin.sym} -900 -70 0 1 {name=l26 lab=vss text_size_0=0}
 C {sg13g2_pr/rppd.sym} 900 -650 0 0 {name=RP2 w=1u l=173.1u model=rppd body=vss spiceprefix=X b=0 m=1 value=44.8k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -560 0 1 {name=MP2 l=3u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X ad=10.9p as=10.9p pd=66.7u ps=66.7u
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -560 0 1 {name=MP2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} 900 -560 0 1 {name=l27 lab=vdd text_size_0=0}
@@ -414,8 +414,9 @@ of the sink noise} 460 295 0 0 0.25 0.25 {}
 T {C_int, two 4.0 pF halves (8.1 pF)
 for Gm/C of 3e6} 745 -30 0 0 0.25 0.25 {}
 T {load degeneration} -790 -665 0 0 0.25 0.25 {}
-T {long for 1/f, keeps
-MPC1 saturated at ff} -790 -575 0 0 0.25 0.25 {}
+T {W/L 1: 0.4 V of Vgs leaves
+MPC1 and MP1 saturated
+at every corner} -790 -575 0 0 0.25 0.25 {}
 T {boosted cascode,
 wide for VDS at ff} -790 -85 0 0 0.25 0.25 {}
 T {input chopper, 4 um: a fast swap
