@@ -44,8 +44,11 @@ echo "charge_vref = $&vref_avg"
 """
 
 
-def run(corner, name, vdd, temp, frequency, chopping):
-    """Mean v_f and V_REF over 64 clocks (eight chop periods) after the start."""
+def run(corner, name, vdd, temp, frequency, chop_state=None):
+    """Mean v_f and V_REF over 64 clocks (eight chop periods) after the start.
+
+    With chop_state None the chopper runs; 0 or 1 holds it in that state.
+    """
     period = 1.0 / frequency
     stop = SETTLE + 64 * period
     text = corner.netlist.read_text()
@@ -53,8 +56,8 @@ def run(corner, name, vdd, temp, frequency, chopping):
         f"v({node})={vdd / 4:.4f}" for node in netlist.capacitor_nodes(text, "hulrc_core", "v_f", "xcore"))
     deck = DECK.format(
         includes=corner.includes(*loop.LEVELS), vdd=vdd, temp=temp, high=period / 2 - 100e-12, period=period,
-        chop_nodes="chop chop_b" if chopping else "chop_free chop_b_free",
-        held="" if chopping else f"vchop chop 0 0\nvchopb chop_b 0 {vdd}",
+        chop_nodes="chop chop_b" if chop_state is None else "chop_free chop_b_free",
+        held="" if chop_state is None else f"vchop chop 0 {vdd * chop_state}\nvchopb chop_b 0 {vdd * (1 - chop_state)}",
         control=CONTROL.get(corner.name, 0.45), initial=initial, stop=stop, start=stop - 64 * period)
     folder = loop.run_folder(corner, name)
     text, cpu = sim.run(folder, name, deck)
@@ -76,8 +79,8 @@ def main():
     for vdd, temp in conditions:
         f0 = start[(vdd, temp)]
         tag = f"{vdd * 100:.0f}_{temp:g}".replace("-", "m")
-        jobs += [(f"charge_{tag}_run", vdd, temp, f0, True), (f"charge_{tag}_step", vdd, temp, f0 * STEP, True),
-                 (f"charge_{tag}_held", vdd, temp, f0, False)]
+        jobs += [(f"charge_{tag}_run", vdd, temp, f0), (f"charge_{tag}_step", vdd, temp, f0 * STEP),
+                 (f"charge_{tag}_held0", vdd, temp, f0, 0), (f"charge_{tag}_held1", vdd, temp, f0, 1)]
     with ThreadPoolExecutor(5) as pool:
         results = dict(zip([job[0] for job in jobs], pool.map(lambda job: run(corner, *job), jobs)))
 
@@ -87,7 +90,11 @@ def main():
         tag = f"{vdd * 100:.0f}_{temp:g}".replace("-", "m")
         v_run, ref_run, _ = results[f"charge_{tag}_run"]
         v_step, _, _ = results[f"charge_{tag}_step"]
-        v_held, ref_held, _ = results[f"charge_{tag}_held"]
+        # the kick is taken against the mean of the two static states, so each
+        # state's own offset, which chopping removes, is not counted as kick
+        held_states = [results[f"charge_{tag}_held{state}"] for state in (0, 1)]
+        v_held = sum(value[0] for value in held_states) / 2
+        ref_held = sum(value[1] for value in held_states) / 2
         slope = (v_step - v_run) / (f0 * (STEP - 1.0))
         if not slope > 0:
             raise sim.SimulationError(f"mean v_f does not rise with frequency at {tag}")

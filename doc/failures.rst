@@ -134,10 +134,13 @@ Drift regressed with the chopper
    extracted core. The mirror chopper causes nearly all of it: the
    48/3 um mirror has only 0.27 V of Vgs hot, so the diode-side cascode MPC1
    runs in triode, the two mirror drains sit up to 133 mV apart, and each
-   swap moves their charge into the output. A 4/4 um mirror (branch
-   mirror-4x4) cut the running offset to +0.16 mV extracted, but its
-   near-lock drift runs did not settle at ss -40 C and one ff run failed to
-   converge at start, so it is not merged yet.
+   swap moves their charge into the output. The mirror is now 4/4 um, which
+   leaves 0.4 V of Vgs and keeps MPC1 saturated at every corner. The running
+   offset (row chop_running_offset) fell to +0.114 mV at fast and -0.081 mV
+   at slow on the schematic, and to +0.158 mV at fast extracted. Drift with
+   the near-lock runs started from the operating point (below) is -0.487% at
+   fast and -0.435% at slow (``signoff sim signoff/hulrc.toml drift``,
+   schematic).
 
 Dump switch lag
    With the gap gone the dump switch carried the rest, since an ideal dump
@@ -272,6 +275,18 @@ Near-lock runs not settled
    runs from the law's start still moved 0.05% between the windows ending at
    12 and 16 us (ff). With C_int back at 8.1 pF they run 12 us again, since
    the extracted core made the 16 us runs too long for CI.
+
+Near-lock start from a supply step
+   The near-lock runs used to start from a supply step with only v_c, v_f
+   and their capacitor plates set. The bias and the gain boosters then took
+   about 3 us to settle at slow (pbias at 0.35 V after 3 us against 0.44 V at
+   its operating point), and v_c was pulled from 0.54 to 0.32 V on the way.
+   With the 4/4 um mirror the -40 C run at slow had not settled by 12 us
+   (3.8% between windows), and at fast the 27 C run stopped on time step 31
+   ns after the step. The runs now start from the operating point with the
+   same nodes held, so bias and boosters are settled at t = 0, and the
+   windows from 6 us agree within 0.001%. The loop and startup benches still
+   start from a supply ramp or step.
 
 Layout
 ------

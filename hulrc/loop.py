@@ -127,8 +127,9 @@ wrdata edges.txt v(xtop.clk_sc) v(clk_out)
 """
 
 
-# ramp: 1 us from 0 V; step: every node starts at 0 V but those set by .ic
-SUPPLY = {"ramp": "pwl(0 0 1u {vdd})", "step": "dc {vdd}"}
+# ramp: 1 us from 0 V; step: every node starts at 0 V but those set by .ic;
+# op: the operating point with the .ic nodes held, reset asserted
+SUPPLY = {"ramp": "pwl(0 0 1u {vdd})", "step": "dc {vdd}", "op": "dc {vdd}"}
 
 
 def trim_pins(code):
@@ -155,6 +156,9 @@ def run_loop(corner, code, name="loop", stop=30e-6, settle=12e-6, reference_end=
         idd_from=reference_end - 4e-6, idd_to=reference_end, vc_at=reference_end - 2e-9)
     folder = run_folder(corner, name)
     text, cpu = sim.run(folder, name, deck)
+    # ngspice falls back to a transient op when the operating point fails
+    if start == "op" and "transient op" in text.lower():
+        raise sim.SimulationError(f"{name}: the operating point did not converge ({folder})")
     value = sim.figures(text, ["loop_idd_avg", "loop_vf_min", "loop_vc_end"])
 
     columns = measure.read_columns(folder / "edges.txt", ["clk_sc", "clk_out"])
@@ -256,7 +260,7 @@ def vco_control(corner, frequency, temp=None, vdd=None, low=0.3, high=None, stop
 
 
 def start_nodes(corner, v_c, v_f, vdd):
-    """.ic for a supply step that starts v_c and v_f near lock.
+    """.ic that starts v_c and v_f near lock.
 
     The inner plates of C_int and C_F are set with the nets. One ring node
     starts high: noise does that in silicon, and from an even start the
@@ -270,13 +274,18 @@ def start_nodes(corner, v_c, v_f, vdd):
 
 
 def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=12e-6, settle=6e-6):
-    """A loop run that starts with v_c and v_f near their locked values."""
+    """A loop run that starts with v_c and v_f near their locked values.
+
+    It starts from the operating point, so the bias and the gain boosters are
+    settled at t = 0. From a supply step they took 3 us to settle at slow,
+    which pulled v_c from 0.54 to 0.32 V at slow (Design failures, near-lock start).
+    """
     temp = corner.temp if temp is None else temp
     vdd = corner.vdd if vdd is None else vdd
     expected = trim.locked_frequency(code, blocks)
     v_c = vco_control(corner, expected, temp, vdd, tag=f"{name}_vco")
     initial = start_nodes(corner, v_c, blocks.v_ref, vdd)
     result = run_loop(corner, code, name=name, stop=stop, settle=settle, reference_end=stop,
-                      temp=temp, vdd=vdd, initial=initial, start="step", release=20e-9)
+                      temp=temp, vdd=vdd, initial=initial, start="op", release=20e-9)
     result["v_c_start"] = v_c
     return result
