@@ -587,3 +587,80 @@ function row. With fast resistors (X1, X3) the trimmed code is above 3800,
 close to the end of the code range, and the grid code 3840 leaves R2 out for
 one clock in sixteen, which gives the widest period spread. X1 is the tightest
 case for the function row at +2.34%.
+
+Local loops and bias start-up
+-----------------------------
+
+The loop-gain testbench breaks each gain booster, the OTA's mirror diode and
+the constant-gm bias loop at one gate by double injection, with the OTA's
+output servoed to the v_c of 16 MHz (``benches/loop_gain.py``). The start-up
+deck ramps the supply of the bias and its OTA in 100 us and in 1 us
+(``benches/bias_startup.sp``). These runs were made on the circuits of the
+commit that added both testbenches, with fref held by 0.7 pF, from a scratch
+configuration of the same crossings, without ``--schematic`` since neither
+testbench uses the drawn core's layout.
+
+.. list-table:: Local loops and bias start-up, ``signoff sim CONFIG loop_gain bias_startup --corner X``, schematic
+   :header-rows: 1
+
+   * - Figure
+     - X1
+     - X2
+     - X3
+     - X4
+   * - Booster on MC1, phase margin (deg)
+     - 63.89
+     - 64.01
+     - 61.72
+     - 66.25
+   * - Booster on MC2, phase margin (deg)
+     - 66.62
+     - 65.95
+     - 64.03
+     - 68.31
+   * - Boosters, least gain margin (dB)
+     - 27.09
+     - 25.30
+     - 22.49
+     - 25.67
+   * - Mirror diode, phase margin (deg)
+     - 83.90
+     - 82.54
+     - 78.81
+     - 80.46
+   * - Mirror diode, gain margin (dB)
+     - 17.63
+     - 16.77
+     - 16.03
+     - 16.62
+   * - Bias loop gain
+     - 0.393
+     - 0.379
+     - 0.363
+     - 0.373
+   * - Start-up devices against the core branch (%)
+     - 0.48
+     - 0.028
+     - 0.0001
+     - 0.83
+   * - Bias cell current (uA)
+     - 6.92
+     - 5.85
+     - 5.34
+     - 6.43
+   * - Bias error from 5 us after a 100 us ramp (%)
+     - 0.012
+     - 0.054
+     - 0.012
+     - 0.031
+   * - Bias error from 5 us after a 1 us ramp (%)
+     - 5.09
+     - 3.28
+     - 4.79
+     - 5.63
+
+Every row holds at every crossing. X3, the slow process at -40 C with fast
+passives, gives the least booster margin (61.7 degrees), and X4, the fast
+process at 85 C with slow passives, the most start-up leakage (0.83% against
+the row's 1%), which is subthreshold current of MS3 with its gate 17 mV
+above vss.

@@ -252,6 +252,20 @@ Booster offset left a residual after chopping
    the chopped residual was 0.093 mV sigma (30 seeds, schematic, typ). 32/4
    um pairs and 16/8 um mirrors brought it to 0.058 mV.
 
+Gain boosters short of phase margin
+   The first loop-gain runs of the boosters (``loop_gain`` bench, double
+   injection at the cascode gates, schematic) gave 39.4 and 42.1 degrees at
+   typ, 37.8 and 41.9 at slow and 45.5 and 47.8 at fast, for the boosters on
+   MC1 and MC2. fref reaches both boosters from a resistor string of about
+   465 kOhm in the bias cell. Each booster's tail follows its fold node and
+   drives fref through the gate capacitance of MB21 or MB22, so fref moved
+   with the loop and added a pole and zero near the crossover. A 0.7 pF
+   cap_cmim from fref to vss in hulrc_ota_bias now holds it still, and the
+   margins are 62.7 to 66.0 degrees at the three corners. A capacitor on the
+   booster outputs would also have worked (2 pF on bo1 gave 68 degrees at typ,
+   with the crossover down from 850 to 320 kHz), but it slows the fold nodes'
+   recovery after each chop swap and would change the drawn core.
+
 Capacitor inner node under uic
    cap_cmim puts 55 mOhm in series with its plate. Under uic an .ic on v_c
    alone left the inner node at 0 V, which pulled v_c down at once. The

@@ -51,3 +51,37 @@ def capacitor_nodes(text, cell, port, prefix):
     if not found:
         raise ValueError(f"no cap_cmim on {port} in {cell}")
     return found
+
+
+def split_net(text, cell, instances, net, new, lines=()):
+    """`text` with the terminals on `net` of some instances of `cell` moved to the net `new`.
+
+    The other instances stay on `net`. `lines` are added to the cell, so that a
+    probe can join the two nets again (a 0 V source for a current, or the two
+    sources of a loop break). The netlist must be flat SPICE with one line per
+    instance, as xschem writes it.
+    """
+    wanted = {name.lower() for name in instances}
+    found, inside, out = set(), False, []
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+        elif inside and keyword == ".ends":
+            out.extend(lines)
+            inside = False
+        elif inside and keyword in wanted:
+            nodes = [index for index, word in enumerate(words[1:], 1) if "=" not in word][:-1]
+            moved = [index for index in nodes if words[index].lower() == net.lower()]
+            if not moved:
+                raise ValueError(f"{words[0]} of {cell} has no terminal on {net}")
+            for index in moved:
+                words[index] = new
+            line = " ".join(words)
+            found.add(keyword)
+        out.append(line)
+    missing = wanted - found
+    if missing:
+        raise ValueError(f"no instance {', '.join(sorted(missing))} in {cell}")
+    return "\n".join(out) + "\n"

@@ -89,6 +89,10 @@ N 2120 -210 2120 -170 {}
 N 2120 -170 2120 -150 {}
 N 2120 -90 2120 -70 {}
 N 2120 -70 2120 -50 {}
+N 2120 -170 2600 -170 {}
+N 2600 -170 2600 -140 {}
+N 2600 -80 2600 80 {}
+N 2120 80 2600 80 {}
 C {devices/iopin.sym} -400 -400 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 80 0 1 {name=p2 lab=vss}
 C {devices/opin.sym} 2420 -300 0 0 {name=p3 lab=pbias}
@@ -181,6 +185,7 @@ C {devices/lab_wire.sym} 2120 -280 0 0 {name=l32 lab=spb4}
 C {devices/lab_pin.sym} 2080 -240 0 0 {name=l33 lab=pbias}
 C {devices/lab_wire.sym} 2120 -170 0 0 {name=l34 lab=fref}
 C {devices/lab_wire.sym} 2120 -70 0 0 {name=l35 lab=fmid}
+C {sg13g2_pr/cap_cmim.sym} 2600 -110 0 0 {name=CREF model=cap_cmim w=21.6u l=21.6u m=1 spiceprefix=X text_size_6=0 text_size_5=0}
 T {OTA bias} -400 -640 0 0 0.4 0.4 {}
 T {constant-gm core, start-up, and the replica and reference branches that set nsink, pcas and fref} -400 -590 0 0 0.25 0.25 {}
 T {constant-gm core} -100 -520 0 0 0.3 0.3 {}
@@ -200,7 +205,7 @@ T {start-up kick
 on pbias} 1070 -45 0 0 0.25 0.25 {}
 T {lifts nsink before
 the tails fill f1 f2} 1180 -255 0 0 0.25 0.25 {}
-T {MS4 is netlisted last so that the
+T {MS4 and CREF are netlisted last so that the
 other devices keep their mismatch draws} 1100 20 0 0 0.25 0.25 {}
 T {drop gives MP1 its
 VSD at ss} 1570 -345 0 0 0.25 0.25 {}
@@ -214,4 +219,8 @@ T {1/3.41 of a sink} 1910 -135 0 0 0.25 0.25 {}
 T {fold level 0.25 V} 2270 -135 0 0 0.25 0.25 {}
 T {rhigh keeps it flat
 over temperature} 2270 -35 0 0 0.25 0.25 {}
+T {0.7 pF holds fref still. Without it the
+booster tails move fref through MB21 and
+MB22, and the boosters keep 38 deg of
+phase margin at ss instead of 63} 2240 110 0 0 0.25 0.25 {}
 T {undrawn bulks are at vss (NMOS) and vdd (PMOS)} -400 130 0 0 0.25 0.25 {}
