@@ -480,12 +480,198 @@ specification's noise limit is 30 uVrms from 10 Hz to 100 kHz.
      - 21.7
      - 25.2
 
-The OTA misses the noise limit at the two hot crossings with slow resistors,
-X2 (33.4 uVrms) and X4 (30.8 uVrms). The resistors' thermal noise (sink,
-degeneration and tail resistors) grows with temperature and with the sheet
-resistance, and the sign-off corners pair hot with fast resistors. X2 also
-has the largest systematic offset, 0.93 mV, which the chopper removes in the
-loop. Both misses are listed in ``signoff/pending`` until the OTA is mended.
+On that OTA the noise limit was missed at the two hot crossings with slow
+resistors, X2 (33.4 uVrms) and X4 (30.8 uVrms). The resistors' thermal noise
+(sink, degeneration and tail resistors) grows with temperature and with the
+sheet resistance, and the sign-off corners pair hot with fast resistors. X2
+also has the largest systematic offset, 0.93 mV, which the chopper removes in
+the loop. The OTA has since been mended as described below.
+
+Noise at the hot crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mirror MP1/MP2 then went from 48/3 to 4/4 um (commit 8c8ae22), which
+raised the noise further. We reran ``ota_noise`` on that design from a
+scratch configuration (``build/crossings.toml``, the seven corners of the
+table above, schematic). It gave 27.6, 24.8 and 28.9 uVrms at typ, slow and
+fast, and 29.1, 34.6, 23.1 and 31.9 uVrms at X1 to X4 (runs
+``/work/runs/noise/base_sign``, ``base_x`` and ``base_x13``).
+
+The breakdown below comes from the X2 run's deck with ``.noise`` printing
+each device's contribution. Each output density was divided by the OTA's
+gain at its frequency and integrated from 10 Hz to 100 kHz (runs
+``/work/runs/noise/breakdown_X2`` and ``bd_final_X2``, schematic). Pairs of
+devices are summed, and the totals come within 1% of the bench's own.
+
+.. list-table:: Noise contributions at X2, schematic (uVrms)
+   :header-rows: 1
+
+   * - Devices
+     - 4/4 um mirror
+     - Share
+     - Final design
+     - Share
+   * - RN1, RN2 (sink resistors)
+     - 17.3
+     - 25%
+     - 14.1
+     - 26%
+   * - MP1, MP2 (mirror), 1/f mostly
+     - 13.3
+     - 15%
+     - 8.8
+     - 10%
+   * - Bias generator, all devices
+     - 13.2
+     - 15%
+     - 10.4
+     - 14%
+   * - RD (degeneration)
+     - 12.4
+     - 13%
+     - 10.7
+     - 15%
+   * - RT1, RT2 (tail resistors)
+     - 11.6
+     - 11%
+     - 8.7
+     - 10%
+   * - MI1, MI2 (pair)
+     - 8.7
+     - 6%
+     - 8.7
+     - 10%
+   * - MN1, MN2 (sinks)
+     - 8.2
+     - 6%
+     - 6.7
+     - 6%
+   * - RP1, RP2, MT1, MT2, boosters and the rest
+     - 10.1
+     - 9%
+     - 8.6
+     - 10%
+   * - Total
+     - 34.3
+     -
+     - 27.7
+     -
+
+The resistors' thermal noise is about half of the total, and all of it
+except RD's own comes in as current. Referred to the input it falls with the
+square of Gm, and at X2 the hot, slow RD holds Gm at 22 uS. The 4/4 um
+mirror adds 1/f noise that the 48/3 um mirror did not have. The OTA was
+therefore mended with a shorter RD for more Gm, with C_int grown in step so
+that Gm/C and the loop gain stay as they were, and with a larger mirror at
+the same gate drive.
+
+.. list-table:: Attempts, ``ota_noise`` on the schematic (uVrms)
+   :header-rows: 1
+
+   * - Attempt
+     - X2
+     - X4
+     - typ
+     - slow
+     - fast
+     - Result
+   * - 1: RD 215.4 um (55.7 kOhm), mirror 8/8 um, C_int 2 x 57 um
+     - 28.1
+     - 25.8
+     - 22.4
+     - 20.4
+     - 23.7
+     - Rejected, see Design failures (Gm collapsed for inputs 100 mV apart)
+   * - 2: RD 202 um (52.2 kOhm), sinks 9.6 uA, cascode branches 2.8 uA, mirror 13/8 um, C_int 2 x 58.4 um
+     - 28.3
+     - 26.4
+     - 22.8
+     - 20.8
+     - 24.3
+     - Failed chop_running_offset at slow, see Design failures
+   * - 3: as 2 with sinks 9.0 uA, branches 2.2 uA, mirror 10.5/6 um
+     - 27.9
+     - 25.8
+     - 22.4
+     - 20.2
+     - 23.7
+     - Kept
+
+The runs are ``/work/runs/noise/a1``, ``a2`` and ``a3b``. In attempt 3 the
+sinks are 170/6 um over 108.6 um of rppd, and the mirror is 10.5/6 um over
+131.9 um. The mirror's length was chosen on the running chop offset. At
+10.5/8 um it read -0.146 mV at slow (run ``/work/runs/noise/a3``) and Gm fell
+by 19% at X2 and by 26% at X3 for inputs 100 mV apart. At 10.5/4 um it read
++0.193 mV at fast. At 6 um both ends sit near the values of the 4/4 um
+design.
+
+.. list-table:: Final OTA, schematic, ``build/crossings.toml`` (run ``/work/runs/noise/a3b``)
+   :header-rows: 1
+
+   * - Figure
+     - X1
+     - X2
+     - X3
+     - X4
+     - typ
+     - slow
+     - fast
+   * - Noise, 10 Hz to 100 kHz (uVrms)
+     - 24.0
+     - 27.9
+     - 18.7
+     - 25.8
+     - 22.4
+     - 20.2
+     - 23.7
+   * - Gm (uS)
+     - 33.0
+     - 27.8
+     - 35.1
+     - 27.9
+     - 31.2
+     - 29.5
+     - 33.2
+   * - Gm change, inn 100 mV below inp (%)
+     - -1.5
+     - -2.6
+     - -2.1
+     - -0.9
+     - -1.1
+     - -41.2
+     - -1.1
+   * - Running chop offset (mV)
+     - +0.002
+     - -0.031
+     - -0.021
+     - +0.091
+     - +0.012
+     - -0.090
+     - +0.112
+   * - Supply current, OTA and bias (uA)
+     - 27.0
+     - 25.3
+     - 22.9
+     - 26.4
+     - 25.1
+     - 22.0
+     - 28.4
+
+The 4/4 um design read -1.5, -15.6, -11.6, -0.6, -0.7, -42.3 and -0.9% of Gm
+change and +0.114 mV of running offset at fast, -0.081 mV at slow. The Gm
+loss at slow for inputs 100 mV apart belongs to the 4/4 um mirror and is not
+changed here. The offset sigma is 0.594 mV and the chopped residual +0.007
+± 0.124 mV (3 sigma) over 30 seeds at typ (run ``/work/runs/noise/a3b/offset``),
+against 0.722 mV and +0.010 ± 0.141 mV before. The OTA and its bias draw
+1.2 uA more at typ.
+
+On the extracted core ``signoff run signoff/hulrc_core.toml`` gives 22.4,
+20.2 and 23.8 uVrms at typ, slow and fast, and ``signoff sim
+signoff/hulrc_core.toml ota_noise --corner slow --at temp=85`` gives
+27.9 uVrms at X2 (run ``/work/runs/noise/a3b/core_x2``). The row
+``ota_noise_slow_hot`` in ``signoff/hulrc.toml`` holds X2 on the schematic,
+as the slow corner at 85 C. No row key can give the fast process slow
+passives, so X4 is held by no row and its figure is the one above.
 
 Switched capacitor
 ------------------

@@ -1,7 +1,7 @@
 # hulrc_core: the chopped OTA with C_int and the switched capacitor, drawn on the kit's generators
 
 # sizes (um); the pair, tails and sinks are split into equal units
-set ci_side 51.8
+set ci_side 58.4
 # C_int in parallel MIMs, since one would pass 5625 um2 (MIM.g)
 set ci_count 2
 set cf_side 59.1
@@ -10,9 +10,9 @@ set sc_pmos {w 0.3 l 0.13 nf 1}
 set sc_nmos {w 3 l 0.13 nf 2}
 set pair_unit {w 10 l 2 nf 4}
 set tail_unit {w 21.3 l 4 nf 8}
-set sink_unit {w 20 l 6 nf 4}
+set sink_unit {w 21.25 l 6 nf 4}
 set cascode {w 15 l 3 nf 8}
-set mirror {w 4 l 4 nf 1}
+set mirror {w 10.5 l 6 nf 1}
 set mirror_cascode {w 8 l 2 nf 4}
 set chop_in {w 2 l 0.13 nf 2}
 set chop_fold {w 4 l 0.13 nf 1}
@@ -23,9 +23,9 @@ set boost_load {w 8 l 8 nf 2}
 
 # resistors: width, total length, segments in series
 set r_tail {2 219.2 7}
-set r_degen {1 269.2 10}
-set r_sink {2 115.4 5}
-set r_mirror {1 173.1 7}
+set r_degen {1 202 7}
+set r_sink {2 108.6 5}
+set r_mirror {1 131.9 5}
 set r_boost {0.5 646.2 21}
 
 # floorplan

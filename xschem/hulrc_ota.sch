@@ -199,7 +199,7 @@ C {devices/lab_pin.sym} -350 -560 0 1 {name=l12 lab=vdd text_size_0=0}
 C {sg13g2_pr/sg13_lv_pmos.sym} -330 -330 0 1 {name=MI1 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X ad=30.6p as=30.6p pd=186u ps=186u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
-C {sg13g2_pr/rppd.sym} 0 -480 3 0 {name=RD w=1u l=269.2u model=rppd body=vss spiceprefix=X b=0 m=1 value=69.6k
+C {sg13g2_pr/rppd.sym} 0 -480 3 0 {name=RD w=1u l=202u model=rppd body=vss spiceprefix=X b=0 m=1 value=52.2k
 text_size_5=0 text_size_6=0}
 C {sg13g2_pr/rppd.sym} 350 -650 0 0 {name=RT2 w=2u l=219.2u model=rppd body=vss spiceprefix=X b=0 m=1 value=28.4k
 text_size_5=0 text_size_6=0}
@@ -210,17 +210,17 @@ C {devices/lab_pin.sym} 350 -560 0 1 {name=l13 lab=vdd text_size_0=0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 330 -330 0 0 {name=MI2 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X ad=30.6p as=30.6p pd=186u ps=186u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
-C {sg13g2_pr/sg13_lv_nmos.sym} -330 200 0 1 {name=MN1 l=6u w=160u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=34p as=34p pd=203u ps=203u
+C {sg13g2_pr/sg13_lv_nmos.sym} -330 200 0 1 {name=MN1 l=6u w=170u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=36.1p as=36.1p pd=216u ps=216u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} -350 200 0 1 {name=l14 lab=vss text_size_0=0}
-C {sg13g2_pr/rppd.sym} -350 310 0 0 {name=RN1 w=2u l=115.4u model=rppd body=vss spiceprefix=X b=0 m=1 value=15k
+C {sg13g2_pr/rppd.sym} -350 310 0 0 {name=RN1 w=2u l=108.6u model=rppd body=vss spiceprefix=X b=0 m=1 value=14.1k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 330 200 0 0 {name=MN2 l=6u w=160u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=34p as=34p pd=203u ps=203u
+C {sg13g2_pr/sg13_lv_nmos.sym} 330 200 0 0 {name=MN2 l=6u w=170u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=36.1p as=36.1p pd=216u ps=216u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} 350 200 0 1 {name=l15 lab=vss text_size_0=0}
-C {sg13g2_pr/rppd.sym} 350 310 0 0 {name=RN2 w=2u l=115.4u model=rppd body=vss spiceprefix=X b=0 m=1 value=15k
+C {sg13g2_pr/rppd.sym} 350 310 0 0 {name=RN2 w=2u l=108.6u model=rppd body=vss spiceprefix=X b=0 m=1 value=14.1k
 text_size_5=0 text_size_6=0}
 C {sg13g2_pr/sg13_lv_nmos.sym} -115 -390 0 0 {name=MCI1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=1.36p pd=4.68u ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
@@ -254,9 +254,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -115 40 2 1 {name=MCF4 l=0.13u w=4u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} -95 40 0 1 {name=l23 lab=vss text_size_0=0}
-C {sg13g2_pr/rppd.sym} -900 -650 0 0 {name=RP1 w=1u l=173.1u model=rppd body=vss spiceprefix=X b=0 m=1 value=44.8k
+C {sg13g2_pr/rppd.sym} -900 -650 0 0 {name=RP1 w=1u l=131.9u model=rppd body=vss spiceprefix=X b=0 m=1 value=34.1k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/sg13_lv_pmos.sym} -920 -560 0 0 {name=MP1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} -920 -560 0 0 {name=MP1 l=6u w=10.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=3.57p as=3.57p pd=21.68u ps=21.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} -900 -560 0 1 {name=l24 lab=vdd text_size_0=0}
@@ -268,9 +268,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -920 -70 0 0 {name=MC1 l=3u w=120u ng=8 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} -900 -70 0 1 {name=l26 lab=vss text_size_0=0}
-C {sg13g2_pr/rppd.sym} 900 -650 0 0 {name=RP2 w=1u l=173.1u model=rppd body=vss spiceprefix=X b=0 m=1 value=44.8k
+C {sg13g2_pr/rppd.sym} 900 -650 0 0 {name=RP2 w=1u l=131.9u model=rppd body=vss spiceprefix=X b=0 m=1 value=34.1k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -560 0 1 {name=MP2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -560 0 1 {name=MP2 l=6u w=10.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=3.57p as=3.57p pd=21.68u ps=21.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} 900 -560 0 1 {name=l27 lab=vdd text_size_0=0}
@@ -298,8 +298,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -750 -345 0 0 {name=MCM4 l=0.13u w=8u ng=2 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
 text_size_3=0}
 C {devices/lab_pin.sym} -730 -345 0 1 {name=l33 lab=vdd text_size_0=0}
-C {sg13g2_pr/cap_cmim.sym} 650 -100 0 0 {name=CI1 model=cap_cmim w=51.8u l=51.8u m=1 spiceprefix=X text_size_6=0 text_size_5=0}
-C {sg13g2_pr/cap_cmim.sym} 730 -100 0 0 {name=CI2 model=cap_cmim w=51.8u l=51.8u m=1 spiceprefix=X text_size_6=0 text_size_5=0}
+C {sg13g2_pr/cap_cmim.sym} 650 -100 0 0 {name=CI1 model=cap_cmim w=58.4u l=58.4u m=1 spiceprefix=X text_size_6=0 text_size_5=0}
+C {sg13g2_pr/cap_cmim.sym} 730 -100 0 0 {name=CI2 model=cap_cmim w=58.4u l=58.4u m=1 spiceprefix=X text_size_6=0 text_size_5=0}
 C {sg13g2_pr/rppd.sym} -1290 -650 0 0 {name=RBT1 w=0.5u l=646.2u model=rppd body=vss spiceprefix=X b=0 m=1 value=332k
 text_size_5=0 text_size_6=0}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1310 -560 0 0 {name=MBT1 l=4u w=4.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.56p as=1.56p pd=9.88u ps=9.88u
@@ -406,17 +406,23 @@ T {low density leaves
 0.19 V for RT} 460 -575 0 0 0.25 0.25 {}
 T {large for 1/f
 and offset} 460 -345 0 0 0.25 0.25 {}
-T {sets Gm 25 uS} 45 -555 0 0 0.25 0.25 {}
+T {sets Gm 31 uS, high against the
+sink and tail noise at hot corners
+with slow resistors} 45 -555 0 0 0.25 0.25 {}
 T {wide for headroom,
-area for offset} 460 185 0 0 0.25 0.25 {}
-T {0.13 V drop, most
-of the sink noise} 460 295 0 0 0.25 0.25 {}
-T {C_int, two 4.0 pF halves (8.1 pF)
-for Gm/C of 3e6} 745 -30 0 0 0.25 0.25 {}
-T {load degeneration} -790 -665 0 0 0.25 0.25 {}
-T {W/L 1: 0.4 V of Vgs leaves
-MPC1 and MP1 saturated
-at every corner} -790 -575 0 0 0.25 0.25 {}
+area for offset; 170 um
+to carry 9.0 uA} 460 185 0 0 0.25 0.25 {}
+T {0.13 V drop, most of the sink noise;
+9.0 uA leaves 2.2 uA in each cascode,
+so Gm holds for inputs 100 mV apart} 460 295 0 0 0.25 0.25 {}
+T {C_int 10.3 pF in two halves,
+grown with Gm to hold
+Gm/C at 3e6} 665 -30 0 0 0.25 0.25 {}
+T {load degeneration, shorter
+for the same drop at 2.2 uA} -790 -665 0 0 0.25 0.25 {}
+T {W/L 1.75 at 2.2 uA, 6 um long for 1/f;
+longer raises the running chop offset
+at ss -40 C, shorter at ff 85 C} -790 -575 0 0 0.25 0.25 {}
 T {boosted cascode,
 wide for VDS at ff} -790 -85 0 0 0.25 0.25 {}
 T {input chopper, 4 um: a fast swap
