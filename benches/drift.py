@@ -37,6 +37,8 @@ def main():
         print(f"locked_mhz_{tag(temp)} = {result['locked_hz'] / 1e6:.6f}")
         print(f"settle_error_pct_{tag(temp)} = {result['lock_error_pct']:.5f}")
         print(f"cpu_s_{tag(temp)} = {result['cpu_s']:.1f}")
+        if result["seed_temp"] is not None:
+            print(f"the {tag(temp)} run started from the operating point at {result['seed_temp']:g} C as nodeset")
 
     cold, room, hot = (frequency[temp] for temp in TEMPERATURES)
     print(f"drift_cold_pct = {measure.error_pct(cold, room):.4f}")

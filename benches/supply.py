@@ -36,6 +36,8 @@ def main():
         print(f"locked_mhz_{tag} = {result['locked_hz'] / 1e6:.6f}")
         print(f"settle_error_pct_{tag} = {result['lock_error_pct']:.5f}")
         print(f"cpu_s_{tag} = {result['cpu_s']:.1f}")
+        if result["seed_temp"] is not None:
+            print(f"the {tag} run started from the operating point at {result['seed_temp']:g} C as nodeset")
 
     print(f"supply_change_pct = {measure.supply_change_pct(frequency[1.08], frequency[1.32]):.4f}")
 

@@ -12,6 +12,7 @@ LEVELS = ("spice/hulrc_top.spice",)
 COSIM = sim.ROOT / "build" / "cosim" / "hulrc_dsm_cosim.so"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 AC_HZ = 100e3
+SEED_TEMPS = (27.0, 85.0)
 
 
 def run_folder(corner, name):
@@ -155,10 +156,14 @@ def run_loop(corner, code, name="loop", stop=30e-6, settle=12e-6, reference_end=
         initial=initial, temp=temp, stop=stop, settle=settle,
         idd_from=reference_end - 4e-6, idd_to=reference_end, vc_at=reference_end - 2e-9)
     folder = run_folder(corner, name)
-    text, cpu = sim.run(folder, name, deck)
-    # ngspice falls back to a transient op when the operating point fails
-    if start == "op" and "transient op" in text.lower():
-        raise sim.SimulationError(f"{name}: the operating point did not converge ({folder})")
+    try:
+        text, cpu = sim.run(folder, name, deck)
+    except sim.SimulationError:
+        if start == "op" and op_failed((folder / f"{name}.log").read_text(errors="replace")):
+            raise OperatingPointError(f"{name}: the operating point did not converge ({folder})")
+        raise
+    if start == "op" and op_failed(text):
+        raise OperatingPointError(f"{name}: the operating point did not converge ({folder})")
     value = sim.figures(text, ["loop_idd_avg", "loop_vf_min", "loop_vc_end"])
 
     columns = measure.read_columns(folder / "edges.txt", ["clk_sc", "clk_out"])
@@ -181,6 +186,56 @@ def run_loop(corner, code, name="loop", stop=30e-6, settle=12e-6, reference_end=
         "period_spread_pct": measure.period_spread(out_edges, settle),
         "cpu_s": cpu,
     }
+
+
+class OperatingPointError(sim.SimulationError):
+    pass
+
+
+def op_failed(text):
+    """ngspice falls back to a transient op when the operating point fails."""
+    return "transient op" in text.lower()
+
+
+def solution_nodeset(text):
+    """.nodeset lines from the initial transient solution that ngspice prints."""
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.startswith("Initial Transient Solution"))
+    except StopIteration:
+        raise sim.SimulationError("the log holds no initial transient solution") from None
+    nodes = []
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if not fields or fields[0] in ("Node", "----") or set(fields[0]) <= {"-"}:
+            if nodes and not fields:
+                break
+            continue
+        if len(fields) != 2:
+            break
+        try:
+            value = float(fields[1])
+        except ValueError:
+            break
+        if "#" not in fields[0]:
+            nodes.append(f"v({fields[0]})={value:.5f}")
+    if not nodes:
+        raise sim.SimulationError("the initial transient solution lists no node")
+    return "\n".join(".nodeset " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8))
+
+
+def seed_nodeset(corner, code, initial, temp, vdd, name):
+    """Operating point of the loop deck at another temperature, as .nodeset for a run that failed to find its own."""
+    deck = LOOP_DECK.format(
+        includes=corner.includes(*LEVELS), vdd=vdd, cosim=COSIM, release=20e-9, release_end=40e-9,
+        supply=SUPPLY["op"], uic="", trim_pins=trim_pins(code),
+        trim_nodes=" ".join(f"trim{bit}" for bit in range(11, -1, -1)),
+        initial=initial, temp=temp, stop=1e-9, settle=0, idd_from=0, idd_to=0, vc_at=0)
+    deck = deck.split(".control")[0] + f".control\noption temp={temp}\ntran 0.5n 1n\n.endc\n.end\n"
+    text, _ = sim.run(run_folder(corner, name), name, deck)
+    if op_failed(text):
+        raise OperatingPointError(f"{name}: the operating point did not converge at {temp:g} C either")
+    return solution_nodeset(text)
 
 
 def trimmed(corner, temp=27.0, vdd=None):
@@ -285,7 +340,17 @@ def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=12e-6, s
     expected = trim.locked_frequency(code, blocks)
     v_c = vco_control(corner, expected, temp, vdd, tag=f"{name}_vco")
     initial = start_nodes(corner, v_c, blocks.v_ref, vdd)
-    result = run_loop(corner, code, name=name, stop=stop, settle=settle, reference_end=stop,
-                      temp=temp, vdd=vdd, initial=initial, start="op", release=20e-9)
+    try:
+        result = run_loop(corner, code, name=name, stop=stop, settle=settle, reference_end=stop,
+                          temp=temp, vdd=vdd, initial=initial, start="op", release=20e-9)
+        result["seed_temp"] = None
+    except OperatingPointError:
+        # Newton finds no operating point from zero at ss -40 C; one at a
+        # warmer temperature, given as .nodeset, is close enough to start from
+        seed_temp = SEED_TEMPS[0] if temp != SEED_TEMPS[0] else SEED_TEMPS[1]
+        seed = seed_nodeset(corner, code, initial, seed_temp, vdd, f"{name}_seed")
+        result = run_loop(corner, code, name=f"{name}_seeded", stop=stop, settle=settle, reference_end=stop,
+                          temp=temp, vdd=vdd, initial=initial + "\n" + seed, start="op", release=20e-9)
+        result["seed_temp"] = seed_temp
     result["v_c_start"] = v_c
     return result

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from hulrc import netlist
+from hulrc import loop, netlist, sim
 
 CASES = Path(__file__).parent / "cases"
 
@@ -47,3 +47,18 @@ def test_split_net_refuses_what_it_cannot_find():
         netlist.split_net(SPLIT, "amp", ["xm2"], "in", "in_load")
     with pytest.raises(ValueError):
         netlist.split_net(SPLIT, "nocell", ["xm1"], "in", "in_load")
+
+
+def test_nodeset_from_the_initial_solution():
+    text = (CASES / "initial_solution.log").read_text()
+    nodeset = loop.solution_nodeset(text)
+    assert nodeset == ".nodeset v(vdd)=1.08000 v(rst_n)=0.00000 v(xtop.v_c)=0.53920"
+    with pytest.raises(sim.SimulationError):
+        loop.solution_nodeset(text.replace("Initial Transient Solution", "Operating point"))
+    with pytest.raises(sim.SimulationError):
+        loop.solution_nodeset(text.split("vdd   ")[0])
+
+
+def test_failed_operating_point_is_seen():
+    assert loop.op_failed("Note: Transient op started\nError: Transient op failed, timestep too small")
+    assert not loop.op_failed((CASES / "initial_solution.log").read_text())
