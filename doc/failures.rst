@@ -142,6 +142,19 @@ Drift regressed with the chopper
    fast and -0.435% at slow (``signoff sim signoff/hulrc.toml drift``,
    schematic).
 
+Supply row after the mirror fix
+   On the 48/3 um mirror the supply bench gave -0.084% at fast (schematic,
+   near-lock runs from the operating point), on the 4/4 um mirror -0.141%,
+   and on the present 10.5/6 um mirror with the noise changes -0.158%,
+   against 0.1. The fixed-clock bench (make charge, fast, 27 C) moves by only
+   0.016% from 1.08 to 1.32 V with the chopper running, and the OTA's running
+   offset moves by 0.046 mV, about 0.02% of frequency. The old mirror's
+   running offset, which grew with vdd, hid most of a loop term of about
+   -0.14% that neither bench holds. Our guess is the kick at the OTA's real
+   inputs, which is partly rectified when the fold and mirror choppers swap
+   with the input chopper, since chop_residual drives the inputs from ideal
+   sources. This is not traced yet, and the row is listed as missed.
+
 Dump switch lag
    With the gap gone the dump switch carried the rest, since an ideal dump
    switch gave +0.030% and the real one -0.072% (ff, R2 shorted). C_S follows
