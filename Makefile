@@ -10,9 +10,9 @@ CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all netlist cosim layout layout-plot test loop charge signoff clean
+.PHONY: all netlist cosim layout extracted layout-plot test loop charge signoff clean
 
-all: $(PYTHON_DEPS) netlist cosim build/netlist/hulrc_core.spice layout
+all: $(PYTHON_DEPS) netlist cosim build/netlist/hulrc_core.spice layout extracted
 
 netlist: $(NETLISTS)
 
@@ -34,6 +34,17 @@ build/gds/hulrc_core.gds: layout/hulrc_core.tcl layout/extblock.py
 		../../layout/hulrc_core.tcl </dev/null > magic.log 2>&1
 	@test -s $@ || { tail -20 build/mag/magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# Magic's extraction of the core, and a copy with its parallel fingers merged,
+# which signoff/hulrc.toml simulates because it runs about 30% faster
+extracted: build/extracted/hulrc_core_merged.spice
+
+build/extracted/hulrc_core.spice: build/gds/hulrc_core.gds build/netlist/hulrc_core.spice signoff/hulrc_core.toml
+	signoff extract signoff/hulrc_core.toml hulrc_core
+	@test -s $@
+
+build/extracted/hulrc_core_merged.spice: build/extracted/hulrc_core.spice layout/merge_fingers.py hulrc/netlist.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 layout-plot: build/gds/hulrc_core.gds
 	@mkdir -p doc/plots

@@ -320,6 +320,13 @@ CI time with the extracted core
    minutes). Merging the fingers back into one device each made a 4 us run
    24% faster, but the runs differed by 1.8% in period during pull-in, so it
    was not kept. The whole .ci/run took 1 hour 57 minutes. The loop
-   configuration now simulates the core from its schematic, so CI stays
-   inside its time limit, and the extracted core is signed off on its own
-   configuration. The near-lock runs are back at 12 us.
+   configuration then simulated the core from its schematic, and the
+   near-lock runs went back to 12 us.
+
+   The kit's MOS cards divide the outer fringe capacitance by ng (cfrw =
+   2e-16/ng on the NMOS), and its subcircuit replaces all four junction
+   values of a finger whose as is zero, so a plain merge is not exact. A
+   merge without the fringe term gave C_F 0.38% low. ``layout/merge_fingers.py``
+   puts both back, and its netlist gives Magic's locked frequency within
+   0.0001% in 28% less CPU (README, Blocks). The loop configuration
+   simulates that netlist now.

@@ -15,3 +15,67 @@ def test_capacitor_nodes_follow_the_hierarchy():
         netlist.capacitor_nodes(text, "cell", "g", "xtop")
     with pytest.raises(ValueError):
         netlist.capacitor_nodes(text, "nocell", "a", "xtop")
+
+
+def test_spice_values_take_their_suffix():
+    assert netlist.spice_value("2.72p") == pytest.approx(2.72e-12)
+    assert netlist.spice_value("1.36246m") == pytest.approx(1.36246e-3)
+    assert netlist.spice_value("10Meg") == pytest.approx(1e7)
+    assert netlist.spice_value("4e-6") == pytest.approx(4e-6)
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and "sg13_lv" in line:
+            params = dict(word.split("=") for word in words[6:])
+            found[words[0]] = (words[1:5], {key: netlist.spice_value(value) for key, value in params.items()})
+    return found
+
+
+def test_parallel_fingers_merge_exactly():
+    text, before, after = netlist.merge_fingers((CASES / "fingers.spice").read_text())
+    assert (before, after) == (7, 4)
+    merged = devices(text)
+
+    # X1 is X0 turned round and X2 gets the kit's junctions, since its as is zero
+    nets, values = merged["X0"]
+    kit = netlist.kit_junctions(2e-6, 1)
+    assert nets == ["a", "g", "b", "vss"]
+    assert values["w"] == pytest.approx(6e-6)
+    assert values["ng"] == 3
+    assert values["ad"] == pytest.approx(1e-12 + 5e-12 + kit["ad"])
+    assert values["as"] == pytest.approx(2e-12 + 3e-12 + kit["as"])
+    assert values["pd"] == pytest.approx(6e-6 + 12e-6 + kit["pd"])
+    assert values["ps"] == pytest.approx(8e-6 + 10e-6 + kit["ps"])
+
+    # another length, and a drain perimeter that PSP would clip, stay apart
+    assert merged["X3"][1]["ng"] == 1
+    assert merged["X4"][1]["ng"] == 1
+    assert merged["X5"][1]["ng"] == 2
+    assert "X7 a vss cap_cmim l=10u w=10u" in text
+    assert "C0 a b 1f" in text
+
+
+def test_merged_fingers_keep_their_fringe():
+    card = """.model sg13g2_lv_nmos_psp psp103va type = +1
++ dwq = -1e-08 cfrw = '2e-16 / ng'
+.model other_psp psp103va type = +1
++ dwq = -1e-08 cfrw = 2e-16
+"""
+    fringe = netlist.kit_fringe(card)
+    assert fringe == {"sg13g2_lv_nmos_psp": (2e-16, -1e-08)}
+
+    text, _, _ = netlist.merge_fingers((CASES / "fingers.spice").read_text(), fringe)
+    lost = 2 * 2e-16 * (2e-6 - 1e-8) / 1e-6
+    lines = {line.split()[0]: line.split()[1:] for line in text.splitlines() if "_fringe_" in line}
+    assert set(lines) == {"CX0_fringe_d", "CX0_fringe_s"}
+    assert lines["CX0_fringe_d"][:2] == ["g", "a"]
+    assert lines["CX0_fringe_s"][:2] == ["g", "b"]
+    assert netlist.spice_value(lines["CX0_fringe_d"][2]) == pytest.approx(lost)
+
+
+def test_capacitor_nodes_in_a_flat_extraction():
+    text, _, _ = netlist.merge_fingers((CASES / "fingers.spice").read_text())
+    assert netlist.capacitor_nodes(text, "cell", "a", "xtop.xcore") == ["xtop.xcore.x7.1"]

@@ -40,9 +40,10 @@ Figures are from `.ci/run` on a clean clone of commit 38bbf5c, whose design
 is the design of this commit. In that run every bench that used hulrc_core
 simulated its extracted layout (capacitance only), with 16 us near-lock runs,
 and the run took 1 hour 57 minutes on 8 cores, over CI's limit. Since then the
-loop configuration simulates the core from its schematic and the near-lock
-runs last 12 us, so later CI runs give schematic figures for the loop rows.
-The extracted core is signed off on its own in `signoff/hulrc_core.toml`.
+near-lock runs last 12 us, and the loop configuration simulates the same
+extraction with its parallel fingers merged, which gives Magic's locked
+frequency in 28% less CPU (Blocks). The extracted core is also signed off on
+its own in `signoff/hulrc_core.toml`.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
@@ -122,8 +123,41 @@ common-centroid pair of rows with dummies, the tails and sinks are
 interdigitated, the two C_S sit side by side in one orientation, and the
 choppers are mirrored about the pair. `signoff/hulrc_core.toml` signs the
 cell off on its own (DRC, LVS, capacitance extraction and the OTA noise row).
-`signoff/hulrc.toml` simulates the core from its schematic, because the
-extracted core took CI past its time limit. `make layout-plot` draws `doc/plots/hulrc_core_layout.png`.
+`make layout-plot` draws `doc/plots/hulrc_core_layout.png`.
+
+Every bench of `signoff/hulrc.toml` simulates the core from Magic's
+extraction (capacitance only) with its parallel fingers merged. Magic writes
+each finger as a device of its own, and the PSP evaluations made the loop
+runs too slow for CI. `make extracted` runs `signoff extract` and then
+`layout/merge_fingers.py`, which writes `build/extracted/hulrc_core_merged.spice`.
+Fingers with the same nets (drain and source either way round), length and
+finger width become one device, with w, ng and the junction areas and
+perimeters summed, and every capacitor of the extraction stays in. PSP
+computes one finger and multiplies it by ng, so the merge is exact once two
+details of the kit's cards are put back: a finger whose as is zero gets the
+junction values that the kit's subcircuit would give it, and the outer fringe
+capacitance, which the cards divide by ng, returns as a gate-drain and a
+gate-source capacitor on each merged device. Without the fringe term C_F came
+out 0.38% low. The kit's gate tunnelling term also scales with the whole
+width, which moves a merged device's gate current by up to 0.54%, too little
+to show in the frequency below.
+
+The three netlists of the core, on one near-lock loop run at typ (10 us, grid
+code 2560, frequency over the 16-clock window ending at 10 us, one thread):
+
+| core netlist | MOS | equations | time points (rejected) | CPU (s) | locked frequency (MHz) |
+|---|---|---|---|---|---|
+| schematic | 38 | 1582 | 59783 (20321) | 455 | 16.326573 |
+| Magic's extraction | 174 | 2566 | 59578 (20387) | 750 | 16.131023 |
+| merged extraction | 39 | 2161 | 59779 (20401) | 537 | 16.131011 |
+
+The merged netlist is 0.00007% off Magic's, and the schematic runs 1.2% fast
+because it lacks the wiring on v_f. The runs are in
+`/work/runs/extract/near10_schematic`, `near10_magic` and `near10_merged`.
+Mismatch samples are another matter. A merged device takes one draw where its
+fingers took one each, which has the same variance, but the samples are not
+the same dies, so sampled rows agree with Magic's netlist only within their
+sampling error.
 
 ![hulrc_core layout](doc/plots/hulrc_core_layout.png)
 
