@@ -111,6 +111,9 @@ xload load_out clk_out vload 0 sg13g2_buf_4
 xwire clk_out 0 cparasitic c=20f
 cload load_out 0 20f
 {initial}
+* KLU, because Sparse picks its pivots at the 0 V operating point and then
+* spends a third of a power-up run factoring the extracted core's matrix
+.options klu
 .control
 option temp={temp}
 save v(xtop.clk_sc) v(clk_out) v(xtop.v_f) v(xtop.v_c) i(vdd)
