@@ -173,6 +173,8 @@ took 217 s on the merged netlist and 199 s on the schematic, and the window
 ending at 6 us moved by 0.0007% against Sparse (`powerup_klu_merged` and
 `powerup_klu_schematic`). The 10 us near-lock run took 499 s and locked at
 16.131024 MHz, 0.000006% from Magic's netlist on Sparse (`near10_klu_merged`).
+The loop bench at typ then took 1433 s of CPU on the merged netlist and
+locked at 16.131452 MHz, 0.0002% from its run on Sparse (`loop_klu_merged`).
 The loop deck has no .noise, which KLU would break.
 
 Mismatch samples are another matter. A merged device takes one draw where its
