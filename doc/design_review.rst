@@ -189,3 +189,26 @@ covers it.
      - The decks take vdd from signoff.
      - every plain deck
 
+   * - 22
+     - The static chop states miss the charge that each swap moves between
+       the mirror drains. With the 48/3 um mirror the cascode MPC1 ran in
+       triode hot, the drains sat up to 133 mV apart, and the running offset
+       reached +2.0 mV at ff 85 C, so drift missed at fast.
+     - serious
+     - The mirror runs at W/L below 2 (10.5/6 um), which keeps MPC1
+       saturated at every corner. The running offset is a row of its own.
+     - ``chop_running_offset``, ``drift``
+   * - 23
+     - Near-lock runs from a supply step spent 3 us settling the bias and
+       the boosters at slow, which pulled v_c far from lock.
+     - minor
+     - Near-lock runs start from the operating point, with a nodeset from a
+       warmer run where Newton finds none.
+     - ``drift``, ``supply``
+   * - 24
+     - Each gain booster takes fref from a 465 kOhm string, and its tail
+       moves fref through the booster pair's gate, which left 38 to 48
+       degrees of phase margin.
+     - serious
+     - fref is held by 0.7 pF in the bias cell.
+     - ``booster1_phase_margin``, ``booster2_phase_margin``
