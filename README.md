@@ -178,9 +178,10 @@ out 0.38% low. The kit's gate tunnelling term also scales with the whole
 width, which moves a merged device's gate current by up to 0.54%, too little
 to show in the frequency below.
 
-The three netlists of the core, on one near-lock loop run at typ
-(`hulrc.loop.run_near_lock` stopping at 10 us, grid code 2560, frequency over
-the 16-clock window ending at 10 us, one thread):
+The three netlists of the core were compared on one near-lock loop run at
+typ (`hulrc.loop.run_near_lock` stopping at 10 us, grid code 2560, the
+16-clock window ending at 10 us, one thread, 4/4 um mirror of commit
+8c8ae22). These were scratch runs and are not part of CI.
 
 | core netlist | MOS | equations | time points (rejected) | CPU (s) | locked frequency (MHz) |
 |---|---|---|---|---|---|
@@ -189,37 +190,17 @@ the 16-clock window ending at 10 us, one thread):
 | merged extraction | 39 | 2161 | 59779 (20401) | 537 | 16.131011 |
 
 The merged netlist is 0.00007% off Magic's, and the schematic, which has none
-of the layout's capacitance, runs 1.2% fast. The runs are in
-`/work/runs/extract/near10_schematic`, `near10_magic` and `near10_merged`.
+of the layout's capacitance, runs 1.2% fast. From power-up Sparse picked its
+pivots at the 0 V operating point and left 12031 fill-ins on the merged
+netlist against 2803 near lock, so the loop deck runs KLU (3095 fill-ins).
+On KLU the loop bench at typ took 1433 s of CPU on the merged netlist
+against 2469 s on Sparse, and its frequency moved by 0.0002%. The loop deck
+has no .noise, which KLU would break.
 
-From power-up the extraction costs more. The loop bench at typ took 2469 s
-of CPU for its 30 us run on the merged extraction and 1426 s on the
-schematic, in overlapping runs on a shared machine
-(`/work/runs/extract/loop_merged` and `loop_schematic`), where Magic's
-netlist had taken 3716 s in the CI run of commit 38bbf5c. The merged run
-locked at 16.131485 MHz (+0.82%) with a lock error of 0.0005%. The time
-points are the same as on the schematic, and the excess is in the matrix.
-From power-up, Sparse leaves 12031 fill-ins on the merged netlist against
-2803 in a near-lock run, and factoring takes a third of the run (first 6 us
-from power-up, `/work/runs/extract/powerup_merged` and `powerup_schematic`).
-The likely cause is the pivot order, which Sparse picks at the operating
-point with the supply still at 0 V. The loop deck (`hulrc/loop.py`) therefore
-runs KLU, which leaves 3095 fill-ins. With KLU the first 6 us from power-up
-took 217 s on the merged netlist and 199 s on the schematic, and the window
-ending at 6 us moved by 0.0007% against Sparse (`powerup_klu_merged` and
-`powerup_klu_schematic`). The 10 us near-lock run took 499 s and locked at
-16.131024 MHz, 0.000006% from Magic's netlist on Sparse (`near10_klu_merged`).
-The loop bench at typ then took 1433 s of CPU on the merged netlist and
-locked at 16.131452 MHz, 0.0002% from its run on Sparse (`loop_klu_merged`).
-The loop deck has no .noise, which KLU would break.
-
-Mismatch samples are another matter. A merged device takes one draw where its
-fingers took one each, which has the same variance, but the samples are not
-the same dies, so sampled rows agree with Magic's netlist only within their
-sampling error. Over 100 seeds at typ the raw OTA offset came out at 0.62 mV
-sigma on the merged netlist and 0.75 mV on Magic's, and the chopped residual
-at 0.187 and 0.174 mV (3 sigma), both inside their rows
-(`/work/runs/extract/ota_offset100_merged` and `ota_offset100_magic`).
+A merged device takes one mismatch draw where its fingers took one each. The
+variance is the same, but the samples are other dies, so sampled rows agree
+with Magic's netlist only within their sampling error. Over 100 seeds at typ
+the raw OTA offset was 0.62 mV sigma merged and 0.75 mV on Magic's netlist.
 
 ![hulrc_core layout](doc/plots/hulrc_core_layout.png)
 
@@ -237,7 +218,8 @@ is then a square wave two clk_sc periods long, which averages out in every
 nodes (the ``ota_residual`` row).
 
 Each swap moves charge between v_f, V_REF and the pair's gates, and this kick
-shifts the locked frequency by about 0.35%. It is trimmed out with the rest.
+shifts the locked frequency by about +0.65% (fixed-clock bench, fast, 27 C,
+schematic). It is trimmed out with the rest.
 What must stay small is its change with supply and temperature, which the
 fixed-clock bench `benches/charge.py` prints (`make charge CORNER=fast`).
 
