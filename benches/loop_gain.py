@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """hulrc local feedback loops: gain boosters, OTA mirror and constant-gm bias, broken by double injection."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -20,6 +21,7 @@ BREAKS = {
     "bias": ("hulrc_ota_bias", ["xmnb2"], "nbias"),
 }
 INSTANCE = {"hulrc_ota": "xcore.xota", "hulrc_ota_bias": "xbias"}
+GATE_MODEL = {"booster1": "sg13_lv_nmos", "booster2": "sg13_lv_nmos", "mirror": "sg13_lv_pmos"}
 
 # ammeters at the operating point: the start-up devices and the 1 uA branch they kick
 METERS = [("ms3", ["xms3"], "pbias"), ("ms4", ["xms4"], "nsink"), ("core", ["xmnb2"], "pbias")]
@@ -86,9 +88,37 @@ def read_complex(path, count):
     return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
 
 
+def break_point(text, name):
+    """Cell, instances, net and instance path of one loop's break, in this netlist.
+
+    The extracted core is flat, so it has no hulrc_ota: there the OTA's nets
+    carry the prefix xota_, and the devices to break are found by their gate
+    net and model, with the fringe capacitors that merge_fingers gives them.
+    """
+    cell, instances, net = BREAKS[name]
+    if cell != "hulrc_ota" or re.search(r"(?im)^\.subckt\s+hulrc_ota\s", text):
+        return cell, instances, net, INSTANCE[cell]
+    flat = f"xota_{net}"
+    inside, rows = False, []
+    for line in netlist.joined_lines(text):
+        words = [word.lower() for word in line.split()]
+        if words[:2] == [".subckt", "hulrc_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words:
+            rows.append(words)
+    devices = [words[0] for words in rows
+               if words[0].startswith("x") and len(words) > 5 and words[2] == flat and GATE_MODEL[name] in words[5:]]
+    if not devices:
+        raise sim.SimulationError(f"no {GATE_MODEL[name]} with its gate on {flat} in hulrc_core")
+    fringe = [words[0] for words in rows if any(words[0].startswith(f"c{device}_fringe") for device in devices)]
+    return "hulrc_core", devices + fringe, flat, "xcore"
+
+
 def run(corner, text, name, chop, v_c):
     """Return ratio of one loop at one static chop state, and the operating point's printed values."""
-    cell, instances, net = BREAKS[name]
+    cell, instances, net, path = break_point(text, name)
     probe = [f"vprobe {net} {net}_load dc 0 ac {{probe_v}}", f"iprobe 0 {net}_load dc 0 ac {{probe_i}}"]
     broken = netlist.split_net(text, cell, instances, net, f"{net}_load", probe)
     meters, names = "", ["op_v_c"]
@@ -107,7 +137,7 @@ def run(corner, text, name, chop, v_c):
     deck = DECK.format(name=name, net=net, header=corner.header, netlist=netlist_path,
                        top=sim.ROOT / loop.LEVELS[0], vdd=corner.vdd, shift=v_c - corner.vdd / 4,
                        chop=chop * corner.vdd, chop_b=(1 - chop) * corner.vdd, temp=corner.temp,
-                       meters=meters, path=INSTANCE[cell])
+                       meters=meters, path=path)
     text_log, _ = sim.run(folder, tag, deck)
     values = sim.figures(text_log, names)
     if abs(values["op_v_c"] - v_c) > 0.01:

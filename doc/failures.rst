@@ -155,6 +155,15 @@ Supply row after the mirror fix
    with the input chopper, since chop_residual drives the inputs from ideal
    sources. This is not traced yet, and the row is listed as missed.
 
+Loop-gain bench on the extracted core
+   The loop_gain bench broke its loops by the schematic's instance names
+   (xmc1 in hulrc_ota), and the CI run of commit 34d9667 stopped it at every
+   corner, since the merged extraction is flat. It now finds the devices by
+   their gate net and model (xota_bo1 and so on) and moves their fringe
+   capacitors with them. On the extracted core the boosters keep 64.2 to
+   66.3 degrees and the mirror 74.3 to 84.0 (``signoff sim signoff/hulrc.toml
+   loop_gain``, three corners).
+
 Dump switch lag
    With the gap gone the dump switch carried the rest, since an ideal dump
    switch gave +0.030% and the real one -0.072% (ff, R2 shorted). C_S follows
