@@ -36,14 +36,10 @@ same supply.
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap
 wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
-Figures are from `.ci/run` on a clean clone of commit 38bbf5c, whose design
-is the design of this commit. In that run every bench that used hulrc_core
-simulated its extracted layout (capacitance only), with 16 us near-lock runs,
-and the run took 1 hour 57 minutes on 8 cores, over CI's limit. Since then the
-near-lock runs last 12 us, and the loop configuration simulates the same
-extraction with its parallel fingers merged, which gives Magic's locked
-frequency in 28% less CPU (Blocks). The extracted core is also signed off on
-its own in `signoff/hulrc_core.toml`.
+The table below is from `.ci/run` on a clean clone of commit 38bbf5c. The
+design has changed since: the OTA's mirror is 10.5/6 um, its sinks, RD and
+C_int were resized for noise, and fref carries 0.7 pF. The rows measured on
+this design so far follow the table, each with its run.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
@@ -66,7 +62,19 @@ minutes, so their function and lock figures are missing. The startup bench
 locks at every corner (figures above). The drift row regressed with the
 chopper at fast (Design failures, drift regressed with the chopper).
 
-Other figures printed by the same run:
+Rows measured on the present design:
+
+| row | limit | figure | netlist and run |
+|---|---|---|---|
+| drift (%) | ±0.5 | -0.459 at slow (-40 C against 27 C) | extracted core, `signoff sim signoff/hulrc.toml drift --corner slow`, commit a180580 |
+| drift (%) | ±0.5 | -0.464 at fast | schematic core, the same bench at fast, commit f4c7c40 |
+| supply (%) | ±0.1 | -0.1366 at fast, the other corners within ±0.0053 | extracted core, `.ci/run` of commit 34d9667; missed at fast and listed |
+| ota_offset, sigma of 30 seeds (mV) | 2 | 0.555 | extracted core, `signoff sim signoff/hulrc.toml ota_offset`, typ |
+| ota_residual, 3 sigma of 30 seeds (mV) | ±0.2 | 0.163 | the same run |
+| chop_running_offset (mV) | ±0.2 | +0.021, -0.088, +0.156 at typ, slow, fast | extracted core, `signoff sim signoff/hulrc.toml chop_residual` |
+| ota_noise at slow, 85 C (uVrms) | 30 | 27.9 | extracted core, `signoff sim signoff/hulrc_core.toml ota_noise --corner slow --at temp=85` |
+
+Other figures printed by the run of commit 38bbf5c:
 
 | figure | typ | slow | fast | bench |
 |---|---|---|---|---|
@@ -93,9 +101,10 @@ zero DRC errors, LVS match, 61273 um2, 2624 fF of wiring, OTA noise 26.6,
 24.4 and 28.1 uVrms at typ, slow and fast, and the planted layout fault
 caught by LVS.
 
-The IP's local feedback loops and the bias start-up were run on the
-schematic of this commit with `signoff sim signoff/hulrc.toml loop_gain
-bias_startup --corner typ,slow,fast`. Each loop is broken at one gate by
+The IP's local feedback loops were run on the extracted core of commit
+2733470 with `signoff sim signoff/hulrc.toml loop_gain --corner
+typ,slow,fast`, and the bias start-up on the schematic of commit a2414f3
+with the bench bias_startup. Each loop is broken at one gate by
 Middlebrook's double injection (`hulrc/loopgain.py`), with every other loop
 closed, the OTA's output servoed to the v_c at which the VCO runs at 16 MHz,
 and its real loads (fold chopper, C_int, the VCO, wire loads). The two
@@ -108,17 +117,17 @@ only self-biased block.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
-| booster1_phase_margin: booster on MC1 (deg) | 60 min | 62.74 | 62.77 | 63.83 |
-| booster1_gain_margin (dB) | 10 min | 27.61 | 25.37 | 28.54 |
-| booster2_phase_margin: booster on MC2 (deg) | 60 min | 64.85 | 64.53 | 65.98 |
-| booster2_gain_margin (dB) | 10 min | 24.04 | 22.11 | 26.25 |
-| mirror_phase_margin: mirror diode through MPC1 (deg) | 60 min | 79.39 | 76.67 | 84.85 |
-| mirror_gain_margin (dB) | 10 min | 16.32 | 15.44 | 19.04 |
+| booster1_phase_margin: booster on MC1 (deg) | 60 min | 64.16 | 65.34 | 65.18 |
+| booster1_gain_margin (dB) | 10 min | 26.48 | 24.01 | 27.33 |
+| booster2_phase_margin: booster on MC2 (deg) | 60 min | 65.10 | 65.04 | 66.31 |
+| booster2_gain_margin (dB) | 10 min | 21.22 | 19.84 | 22.80 |
+| mirror_phase_margin: mirror diode through MPC1 (deg) | 60 min | 79.81 | 74.30 | 83.96 |
+| mirror_gain_margin (dB) | 10 min | 16.80 | 14.75 | 18.32 |
 | bias_loop_gain: constant-gm loop, largest over frequency | 0.5 max | 0.371 | 0.348 | 0.390 |
 | bias_startup_leak: MS3 and MS4 against the core branch (%) | 1 max | 0.016 | 0.0002 | 0.59 |
 | bias_startup_slow: from 5 us after a 100 us ramp (%) | 20 max | 0.021 | 0.047 | 0.006 |
 | bias_startup_fast: from 5 us after a 1 us ramp (%) | 20 max | 0.79 | 11.3 | 3.66 |
-| booster crossover, MC1 and MC2 (MHz) | | 1.03, 1.08 | 1.27, 1.37 | 0.82, 0.85 |
+| booster crossover, MC1 and MC2 (MHz) | | 0.88, 0.93 | 1.08, 1.17 | 0.72, 0.75 |
 | bias cell current at the operating point (uA) | | 5.96 | 4.70 | 7.48 |
 | time to 90% of it, 100 us and 1 us ramps (us) | | 79.4, 0.57 | 73.5, 0.66 | 76.4, 0.56 |
 
