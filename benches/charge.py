@@ -90,8 +90,9 @@ def main():
         tag = f"{vdd * 100:.0f}_{temp:g}".replace("-", "m")
         v_run, ref_run, _ = results[f"charge_{tag}_run"]
         v_step, _, _ = results[f"charge_{tag}_step"]
-        # the kick is taken against the mean of the two static states, so each
-        # state's own offset, which chopping removes, is not counted as kick
+        # The OTA's output is held, so its offset does not reach v_f here. Both
+        # static states are averaged so that neither one's switch charge stands
+        # for the other's.
         held_states = [results[f"charge_{tag}_held{state}"] for state in (0, 1)]
         v_held = sum(value[0] for value in held_states) / 2
         ref_held = sum(value[1] for value in held_states) / 2
