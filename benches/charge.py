@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""hulrc charge transfer at a fixed clock: the switched capacitor's supply term and the chopper's kick."""
+"""hulrc switched capacitor, R_REF and chopped OTA at a fixed clock: where the loop locks, and why."""
 
 from concurrent.futures import ThreadPoolExecutor
+import os
 import sys
 from pathlib import Path
 
@@ -13,10 +14,15 @@ from hulrc import loop, measure, netlist, sim  # noqa: E402
 CONTROL = {"typ": 0.47, "slow": 0.54, "fast": 0.38}
 STEP = 1.004
 SETTLE = 3e-6
+WINDOW_CLOCKS = 64
+CONDITIONS = [(1.08, 27.0), (1.2, 27.0), (1.32, 27.0), (1.2, -40.0), (1.2, 85.0)]
 
 DECK = """* hulrc switched capacitor, R_REF and OTA at a fixed clock
 {includes}
 .param vdd={vdd}
+.model hulrc_dsm_cosim d_cosim simulation="{cosim}" delay=10p
+.model hulrc_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
+.model hulrc_dac dac_bridge out_low=0 out_high={{vdd}} t_rise=200p t_fall=200p
 vdd vdd 0 {vdd}
 vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
 vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p {high} {period})
@@ -26,90 +32,123 @@ xphases vdd 0 clk_sc phi1 phi1_b phi2 phi2_b hulrc_nonoverlap
 xbias vdd 0 pbias nsink pcas fref hulrc_ota_bias
 xcore vdd 0 phi1 phi1_b phi2 phi2_b chop chop_b pbias nsink pcas fref v_ref v_f v_c hulrc_core
 vhold v_c 0 {control}
-xrref vdd 0 v_f vdd vdd vdd hulrc_rref
+xrref vdd 0 v_f vdd r2_in vdd hulrc_rref
 xvref vdd 0 v_ref hulrc_vref
 xwire v_f 0 cparasitic c={{wire_vf}}
 {held}
+
+* R2 from the modulator at the grid code, in step with clk_sc as in the loop
+{trim_pins}
+adigital [{trim_nodes} rst_n clk_sc] [{digital_nodes} d_rst_n d_clk] hulrc_adc
+adsm [{digital_nodes} d_rst_n d_clk] [d_pdm] hulrc_dsm_cosim
+aanalog [d_pdm] [pdm] hulrc_dac
+xpdm r2_in pdm vdd 0 sg13g2_buf_1
+xwire_r2 r2_in 0 cparasitic c={{wire_logic}}
 {initial}
+* the loop deck's solver and step
+.options klu
 .control
 option temp={temp}
-save v(v_f) v(v_ref)
-tran 0.2n {stop}
+save v(v_f) v(v_ref) i(vhold)
+tran 0.5n {stop}
 meas tran vf_avg avg v(v_f) from={start} to={stop}
 meas tran vref_avg avg v(v_ref) from={start} to={stop}
+meas tran ota_avg avg i(vhold) from={start} to={stop}
 echo "charge_vf = $&vf_avg"
 echo "charge_vref = $&vref_avg"
+echo "charge_ota = $&ota_avg"
 .endc
 .end
 """
 
 
-def run(corner, name, vdd, temp, frequency, chop_state=None):
-    """Mean v_f and V_REF over 64 clocks (eight chop periods) after the start.
+def tag(vdd, temp):
+    return f"{vdd * 100:.0f}_{temp:g}".replace("-", "m")
+
+
+def run(corner, code, name, vdd, temp, frequency, chop_state=None):
+    """Mean v_f - V_REF and the OTA's mean output current over one bitstream and chop period.
 
     With chop_state None the chopper runs; 0 or 1 holds it in that state.
     """
     period = 1.0 / frequency
-    stop = SETTLE + 64 * period
+    stop = SETTLE + WINDOW_CLOCKS * period
     text = corner.netlist.read_text()
     initial = ".ic v(v_f)={0:.4f} ".format(vdd / 4) + " ".join(
         f"v({node})={vdd / 4:.4f}" for node in netlist.capacitor_nodes(text, "hulrc_core", "v_f", "xcore"))
+    bits = [f"trim{bit}" for bit in range(11, -1, -1)]
     deck = DECK.format(
-        includes=corner.includes(*loop.LEVELS), vdd=vdd, temp=temp, high=period / 2 - 100e-12, period=period,
+        includes=corner.includes(*loop.LEVELS), vdd=vdd, temp=temp, cosim=loop.COSIM,
+        high=period / 2 - 100e-12, period=period,
         chop_nodes="chop chop_b" if chop_state is None else "chop_free chop_b_free",
         held="" if chop_state is None else f"vchop chop 0 {vdd * chop_state}\nvchopb chop_b 0 {vdd * (1 - chop_state)}",
-        control=CONTROL.get(corner.name, 0.45), initial=initial, stop=stop, start=stop - 64 * period)
+        control=CONTROL.get(corner.name, 0.45), trim_pins=loop.trim_pins(code), trim_nodes=" ".join(bits),
+        digital_nodes=" ".join(f"d_{bit}" for bit in bits),
+        initial=initial, stop=stop, start=stop - WINDOW_CLOCKS * period)
     folder = loop.run_folder(corner, name)
     text, cpu = sim.run(folder, name, deck)
-    value = sim.figures(text, ["charge_vf", "charge_vref"])
-    return value["charge_vf"], value["charge_vref"], cpu
+    value = sim.figures(text, ["charge_vf", "charge_vref", "charge_ota"])
+    return value["charge_vf"] - value["charge_vref"], value["charge_ota"], cpu
 
 
 def main():
     corner = sim.Corner()
-    conditions = [(1.08, 27.0), (1.2, 27.0), (1.32, 27.0), (1.2, -40.0), (1.2, 85.0)]
+    if not loop.COSIM.exists():
+        raise sim.SimulationError(f"{loop.COSIM} is missing: run make cosim")
 
-    # clock near lock with R2 in circuit, from the per-period law
+    _, code, grid = loop.trimmed(corner)
+    print(f"trim_code = {code}")
+    print(f"grid_code = {grid}")
+
+    # clock near lock, from the per-period law at the grid code
     start = {}
-    for vdd, temp in conditions:
-        blocks = loop.block_values(corner, temp, vdd, tag=f"charge_{vdd * 100:.0f}_{temp:g}_blocks".replace("-", "m"))
-        start[(vdd, temp)] = loop.trim.locked_frequency(loop.trim.CODES - 1, blocks)
+    for vdd, temp in CONDITIONS:
+        blocks = loop.block_values(corner, temp, vdd, tag=f"charge_{tag(vdd, temp)}_blocks")
+        start[(vdd, temp)] = loop.trim.locked_frequency(grid, blocks)
 
     jobs = []
-    for vdd, temp in conditions:
+    for vdd, temp in CONDITIONS:
         f0 = start[(vdd, temp)]
-        tag = f"{vdd * 100:.0f}_{temp:g}".replace("-", "m")
-        jobs += [(f"charge_{tag}_run", vdd, temp, f0), (f"charge_{tag}_step", vdd, temp, f0 * STEP),
-                 (f"charge_{tag}_held0", vdd, temp, f0, 0), (f"charge_{tag}_held1", vdd, temp, f0, 1)]
-    with ThreadPoolExecutor(5) as pool:
-        results = dict(zip([job[0] for job in jobs], pool.map(lambda job: run(corner, *job), jobs)))
+        name = f"charge_{tag(vdd, temp)}"
+        jobs += [(f"{name}_run", vdd, temp, f0), (f"{name}_step", vdd, temp, f0 * STEP),
+                 (f"{name}_held0", vdd, temp, f0, 0), (f"{name}_held1", vdd, temp, f0, 1)]
+    with ThreadPoolExecutor(min(len(jobs), os.cpu_count() or 1)) as pool:
+        results = dict(zip([job[0] for job in jobs], pool.map(lambda job: run(corner, grid, *job), jobs)))
 
-    locked, kick = {}, {}
-    for vdd, temp in conditions:
+    # Two lock points from each run and its step: the charge balance (mean
+    # v_f at V_REF) and the loop's own, where the OTA's mean current is zero.
+    balance, ota, ripple, kick = {}, {}, {}, {}
+    for vdd, temp in CONDITIONS:
         f0 = start[(vdd, temp)]
-        tag = f"{vdd * 100:.0f}_{temp:g}".replace("-", "m")
-        v_run, ref_run, _ = results[f"charge_{tag}_run"]
-        v_step, _, _ = results[f"charge_{tag}_step"]
-        # The OTA's output is held, so its offset does not reach v_f here. Both
-        # static states are averaged so that neither one's switch charge stands
-        # for the other's.
-        held_states = [results[f"charge_{tag}_held{state}"] for state in (0, 1)]
-        v_held = sum(value[0] for value in held_states) / 2
-        ref_held = sum(value[1] for value in held_states) / 2
+        name = f"charge_{tag(vdd, temp)}"
+        v_run, i_run, _ = results[f"{name}_run"]
+        v_step, i_step, _ = results[f"{name}_step"]
+        if not v_step > v_run:
+            raise sim.SimulationError(f"mean v_f does not rise with frequency at {tag(vdd, temp)}")
+        balance[(vdd, temp)] = measure.zero_crossing(f0, v_run, f0 * STEP, v_step)
+        ota[(vdd, temp)] = measure.zero_crossing(f0, i_run, f0 * STEP, i_step)
+        ripple[(vdd, temp)] = measure.error_pct(ota[(vdd, temp)], balance[(vdd, temp)])
+
+        # Kick: the charge balance with the chopper running against the mean
+        # of its two static states, each read on the running slope.
+        v_held = sum(results[f"{name}_held{state}"][0] for state in (0, 1)) / 2
         slope = (v_step - v_run) / (f0 * (STEP - 1.0))
-        if not slope > 0:
-            raise sim.SimulationError(f"mean v_f does not rise with frequency at {tag}")
-        running = f0 + (ref_run - v_run) / slope
-        held = f0 + (ref_held - v_held) / slope
-        locked[(vdd, temp)] = running
-        kick[(vdd, temp)] = measure.error_pct(running, held)
-        print(f"locked_mhz_{tag} = {running / 1e6:.6f}")
-        print(f"kick_pct_{tag} = {kick[(vdd, temp)]:.5f}")
+        kick[(vdd, temp)] = measure.error_pct(balance[(vdd, temp)], f0 - v_held / slope)
 
-    print(f"sc_supply_pct = {measure.supply_change_pct(locked[(1.08, 27.0)], locked[(1.32, 27.0)]):.4f}")
-    print(f"kick_supply_pct = {kick[(1.32, 27.0)] - kick[(1.08, 27.0)]:.5f}")
-    temps = [kick[(1.2, temp)] for temp in (-40.0, 27.0, 85.0)]
-    print(f"kick_temp_pct = {max(temps) - min(temps):.5f}")
+        label = tag(vdd, temp)
+        print(f"balance_mhz_{label} = {balance[(vdd, temp)] / 1e6:.6f}")
+        print(f"ota_lock_mhz_{label} = {ota[(vdd, temp)] / 1e6:.6f}")
+        print(f"chop_ripple_pct_{label} = {ripple[(vdd, temp)]:.5f}")
+        print(f"kick_pct_{label} = {kick[(vdd, temp)]:.5f}")
+
+    low, high = (1.08, 27.0), (1.32, 27.0)
+    print(f"balance_supply_pct = {measure.supply_change_pct(balance[low], balance[high]):.5f}")
+    print(f"ota_lock_supply_pct = {measure.supply_change_pct(ota[low], ota[high]):.5f}")
+    print(f"chop_ripple_supply_pct = {ripple[high] - ripple[low]:.5f}")
+    print(f"kick_supply_pct = {kick[high] - kick[low]:.5f}")
+    temps = [(1.2, temp) for temp in (-40.0, 27.0, 85.0)]
+    print(f"chop_ripple_temp_pct = {max(ripple[key] for key in temps) - min(ripple[key] for key in temps):.5f}")
+    print(f"kick_temp_pct = {max(kick[key] for key in temps) - min(kick[key] for key in temps):.5f}")
     print(f"cpu_s = {sum(value[2] for value in results.values()):.0f}")
 
 

@@ -13,17 +13,18 @@ hulrc_core OTA offset with the chopper running, output held at the loop's v_c
 .param vc_loop={vdd < 1.1 ? 0.54 : (vdd > 1.3 ? 0.38 : 0.47)}
 
 * The static chop states miss the charge that each swap moves between nodes
-* at different voltages. Here chop toggles every 250 ns, as at 16 MHz, and the
-* offset is the inn voltage at which the mean output current over four chop
-* periods is zero, interpolated between inn = inp - 2 mV and inp + 2 mV.
+* at different voltages. Here chop toggles every 2 us, once every eight clk_sc
+* periods as at 16 MHz, and the offset is the inn voltage at which the mean
+* output current over one whole chop period (two swaps) is zero, interpolated
+* between inn = inp - 2 mV and inp + 2 mV.
 * The chop edges are ideal and exactly complementary, so the chop flop's
 * Q to QN skew is not in this figure.
 Vdd vdd 0 {vdd}
 Vref inp 0 {vdd/4}
 Vinn inn 0 {vdd/4 - 0.002}
 Vhold v_c 0 {vc_loop}
-Vchop chop 0 pulse(0 {vdd} 100n 100p 100p 249.9n 500n)
-Vchopb chop_b 0 pulse({vdd} 0 100n 100p 100p 249.9n 500n)
+Vchop chop 0 pulse(0 {vdd} 100n 100p 100p 1999.9n 4000n)
+Vchopb chop_b 0 pulse({vdd} 0 100n 100p 100p 1999.9n 4000n)
 Vphi1 phi1 0 0
 Vphi2 phi2 0 0
 Vphi1b phi1_b 0 {vdd}
@@ -41,14 +42,14 @@ let hi = vr + 0.002
 set hi_dc = $&hi
 
 * inn below inp
-tran 0.2n 2.6u
-meas tran i_low avg i(vhold) from=0.6u to=2.6u
+tran 0.2n 4.6u
+meas tran i_low avg i(vhold) from=0.6u to=4.6u
 set i_low_dc = $&i_low
 
 * inn above inp
 alter vinn dc=$hi_dc
-tran 0.2n 2.6u
-meas tran i_high avg i(vhold) from=0.6u to=2.6u
+tran 0.2n 4.6u
+meas tran i_high avg i(vhold) from=0.6u to=4.6u
 
 let gm = (i_high - $i_low_dc)/0.004
 let zero = -0.002 - $i_low_dc/gm

@@ -17,6 +17,9 @@ def main():
                            "c_s_pf": blocks.c_s * 1e12, "c_f_pf": blocks.c_f * 1e12, "v_ref_v": blocks.v_ref})
     print(f"trim_code = {code}")
     print(f"grid_code = {grid}")
+    top, bottom = loop.trim.range_spare_pct(blocks)
+    print(f"law_spare_code0_pct = {top:.3f}")
+    print(f"law_spare_code4095_pct = {bottom:.3f}")
 
     result = loop.run_loop(corner, grid)
     loop.report_lock(result)

@@ -26,6 +26,8 @@ def main():
     print(f"min_period_ns = {result['min_period_ns']:.3f}")
     rms, low, high = result["period_spread_pct"]
     print(f"period_rms_pct = {rms:.3f}")
+    print(f"period_low_pct = {low:.3f}")
+    print(f"period_high_pct = {high:.3f}")
     print(f"cpu_s = {result['cpu_s']:.1f}")
 
 

@@ -492,16 +492,17 @@ Noise at the hot crossings
 
 The mirror MP1/MP2 then went from 48/3 to 4/4 um (commit 8c8ae22), which
 raised the noise further. We reran ``ota_noise`` on that design from a
-scratch configuration (``build/crossings.toml``, the seven corners of the
+scratch configuration (``build/crossings/crossings.toml``, the seven corners of the
 table above, schematic). It gave 27.6, 24.8 and 28.9 uVrms at typ, slow and
-fast, and 29.1, 34.6, 23.1 and 31.9 uVrms at X1 to X4 (runs
-``/work/runs/noise/base_sign``, ``base_x`` and ``base_x13``).
+fast, and 29.1, 34.6, 23.1 and 31.9 uVrms at X1 to X4 (``signoff sim
+build/crossings/crossings.toml ota_noise --corner X --schematic`` on commit 8c8ae22).
 
 The breakdown below comes from the X2 run's deck with ``.noise`` printing
 each device's contribution. Each output density was divided by the OTA's
-gain at its frequency and integrated from 10 Hz to 100 kHz (runs
-``/work/runs/noise/breakdown_X2`` and ``bd_final_X2``, schematic). Pairs of
-devices are summed, and the totals come within 1% of the bench's own.
+gain at its frequency and integrated from 10 Hz to 100 kHz, on the
+schematic of commit 8c8ae22 for the 4/4 um mirror and of commit 025b407 for
+the final design. Pairs of devices are summed, and the totals come within 1%
+of the bench's own.
 
 .. list-table:: Noise contributions at X2, schematic (uVrms)
    :header-rows: 1
@@ -597,15 +598,18 @@ the same gate drive.
      - 23.7
      - Kept
 
-The runs are ``/work/runs/noise/a1``, ``a2`` and ``a3b``. In attempt 3 the
-sinks are 170/6 um over 108.6 um of rppd, and the mirror is 10.5/6 um over
-131.9 um. The mirror's length was chosen on the running chop offset. At
-10.5/8 um it read -0.146 mV at slow (run ``/work/runs/noise/a3``) and Gm fell
-by 19% at X2 and by 26% at X3 for inputs 100 mV apart. At 10.5/4 um it read
-+0.193 mV at fast. At 6 um both ends sit near the values of the 4/4 um
-design.
+Each attempt was run with ``signoff sim build/crossings/crossings.toml ota_noise
+--corner X --schematic``. Attempts 1 and 2 were never committed. They are the
+circuits of commit 8c8ae22 with the sizes in the table, and attempt 3 is
+commit 025b407. In attempt 3 the sinks are 170/6 um over 108.6 um of rppd,
+and the mirror is 10.5/6 um over 131.9 um. The mirror's length was chosen on
+the running chop offset. At 10.5/8 um it read -0.146 mV at slow and Gm fell
+by 19% at X2 and by 26% at X3 for inputs 100 mV apart (``chop_residual`` and
+``ota_noise`` on commit 025b407 with the mirror at 8 um, which was never
+committed). At 10.5/4 um it read +0.193 mV at fast. At 6 um both ends sit
+near the values of the 4/4 um design.
 
-.. list-table:: Final OTA, schematic, ``build/crossings.toml`` (run ``/work/runs/noise/a3b``)
+.. list-table:: Final OTA of commit 025b407, ``signoff sim build/crossings/crossings.toml ota_noise chop_residual --corner X --schematic``
    :header-rows: 1
 
    * - Figure
@@ -661,14 +665,15 @@ The 4/4 um design read -1.5, -15.6, -11.6, -0.6, -0.7, -42.3 and -0.9% of Gm
 change and +0.114 mV of running offset at fast, -0.081 mV at slow. The Gm
 loss at slow for inputs 100 mV apart belongs to the 4/4 um mirror and is not
 changed here. The offset sigma is 0.594 mV and the chopped residual +0.007
-± 0.124 mV (3 sigma) over 30 seeds at typ (run ``/work/runs/noise/a3b/offset``),
-against 0.722 mV and +0.010 ± 0.141 mV before. The OTA and its bias draw
-1.2 uA more at typ.
+± 0.124 mV (3 sigma) over 30 seeds at typ, against 0.722 mV and +0.010 ±
+0.141 mV before. These are the 30 samples of the ota_residual row, from
+``signoff sim signoff/hulrc.toml ota_offset --corner typ`` on commit 025b407.
+The OTA and its bias draw 1.2 uA more at typ.
 
-On the extracted core ``signoff run signoff/hulrc_core.toml`` gives 22.4,
-20.2 and 23.8 uVrms at typ, slow and fast, and ``signoff sim
-signoff/hulrc_core.toml ota_noise --corner slow --at temp=85`` gives
-27.9 uVrms at X2 (run ``/work/runs/noise/a3b/core_x2``). The row
+On the extracted core of commit 025b407, ``signoff run
+signoff/hulrc_core.toml`` gives 22.4, 20.2 and 23.8 uVrms at typ, slow and
+fast, and ``signoff sim signoff/hulrc_core.toml ota_noise --corner slow --at
+temp=85`` gives 27.9 uVrms at X2. The row
 ``ota_noise_slow_hot`` in ``signoff/hulrc.toml`` holds X2 on the schematic,
 as the slow corner at 85 C. No row key can give the fast process slow
 passives, so X4 is held by no row and its figure is the one above.

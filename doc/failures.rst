@@ -300,22 +300,26 @@ Gm collapsed with a shorter RD
    To bring the noise at the hot crossings with slow resistors under the
    limit, RD went from 269.2 to 215.4 um of rppd (Gm 25 to 30 uS, C_int grown
    to match) and the mirror from 4/4 to 8/8 um. Noise was met everywhere
-   (28.1 uVrms at X2, 25.8 at X4, schematic, run ``/work/runs/noise/a1``),
-   but for inputs 100 mV apart Gm fell by 40% at X1 and 62% at X3, against
-   1.5% and 11.6% before. The larger signal current was more than each
-   cascode branch carries (1.4 uA at X1), so one branch ran dry. The sinks
-   were widened to give the branches more current.
+   (28.1 uVrms at X2, 25.8 at X4, schematic), but for inputs 100 mV apart Gm
+   fell by 40% at X1 and 62% at X3, against 1.5% and 11.6% before. The
+   larger signal current was more than each cascode branch carries (1.4 uA
+   at X1), so one branch ran dry. The sinks were widened to give the
+   branches more current. These sizes were never committed. The figures come
+   from ``signoff sim build/crossings.toml ota_noise --corner X --schematic``
+   on commit 8c8ae22 with them in place (attempt 1 in Corner crossings,
+   Noise at the hot crossings).
 
 Running chop offset at ss with 2.8 uA cascode branches
    With RD at 202 um, 9.6 uA sinks, 2.8 uA branches and a 13/8 um mirror the
    running chop offset at slow read -0.216 mV against the row's 0.2 mV
-   (schematic, run ``/work/runs/noise/a2``), while noise met the limit (28.3
-   uVrms at X2). The offset grew with the branch current and fell with a
-   wider mirror, which in turn raised it at fast (+0.123 mV at 20/8 um).
-   With the mirror chopper held still the slow figure was still -0.15 mV, so
-   most of it comes through the input and fold choppers. Branches of 2.2 uA
-   (9.0 uA sinks) with a 10.5/6 um mirror give -0.090 mV at slow and
-   +0.112 mV at fast.
+   (schematic, ``chop_residual`` on commit 8c8ae22 with these sizes, which
+   were never committed), while noise met the limit (28.3 uVrms at X2,
+   attempt 2 in Corner crossings, Noise at the hot crossings). The offset
+   grew with the branch current and fell with a wider mirror, which in turn
+   raised it at fast (+0.123 mV at 20/8 um). With the mirror chopper held
+   still the slow figure was still -0.15 mV, so most of it comes through the
+   input and fold choppers. Branches of 2.2 uA (9.0 uA sinks) with a
+   10.5/6 um mirror give -0.090 mV at slow and +0.112 mV at fast.
 
 Benches
 -------

@@ -4,8 +4,6 @@ import os
 from pathlib import Path
 import sys
 
-import numpy as np
-
 from hulrc import measure, netlist, sim, trim
 
 LEVELS = ("spice/hulrc_top.spice",)
@@ -304,17 +302,10 @@ def vco_control(corner, frequency, temp=None, vdd=None, low=0.3, high=None, stop
     folder = run_folder(corner, name)
     sim.run(folder, name, deck)
     columns = measure.read_columns(folder / "vco.txt", ["clk", "v_c"])
-    edges = measure.crossings(columns["time"], columns["clk"], vdd / 2)
-    edges = edges[edges > 0.6e-6]
-    if edges.size < 10:
-        raise sim.SimulationError(f"{name}: the VCO gave {edges.size} edges on the ramp")
-    middle = (edges[1:] + edges[:-1]) / 2
-    law = 1.0 / np.diff(edges)
-    control = np.interp(middle, columns["time"], columns["v_c"])
-    if not (law.min() < frequency < law.max()):
-        raise sim.SimulationError(f"{name}: {frequency:g} Hz is outside {law.min():g} to {law.max():g} Hz")
-    above = np.nonzero(law >= frequency)[0][0]
-    return float(np.interp(frequency, law[above - 1:above + 1], control[above - 1:above + 1]))
+    try:
+        return measure.control_at(columns["time"], columns["clk"], columns["v_c"], vdd / 2, frequency, 0.6e-6)
+    except ValueError as failure:
+        raise sim.SimulationError(f"{name}: {failure}") from None
 
 
 def start_nodes(corner, v_c, v_f, vdd):

@@ -141,3 +141,63 @@ def read_columns(path, names):
     for position, name in enumerate(names):
         columns[name] = data[:, 2 * position + 1]
     return columns
+
+
+def zero_crossing(x0, y0, x1, y1):
+    """Where the line through (x0, y0) and (x1, y1) crosses y = 0."""
+    values = [float(value) for value in (x0, y0, x1, y1)]
+    if not all(np.isfinite(values)):
+        raise ValueError(f"points {values} hold a value that is not finite")
+    x0, y0, x1, y1 = values
+    if x1 == x0 or y1 == y0:
+        raise ValueError(f"no slope between ({x0:g}, {y0:g}) and ({x1:g}, {y1:g})")
+    return x0 - y0 * (x1 - x0) / (y1 - y0)
+
+
+def control_at(time, clock, control, level, frequency, start):
+    """Control voltage at which a clock on a rising control ramp runs at `frequency`.
+
+    Every clock period that begins after `start` gives one point of the law, its
+    frequency against the control at mid-period. We take the median of each period
+    and its two neighbours, so that one misplaced edge cannot make the law fall, and
+    read the law on the longest stretch over which it never falls. A ring that is
+    still starting up can read well above its steady law, and this drops it.
+    """
+    time = np.asarray(time, dtype=float)
+    control = np.asarray(control, dtype=float)
+    if control.shape != time.shape:
+        raise ValueError(f"control has {control.size} samples and time {time.size}")
+    if not np.all(np.isfinite(control)):
+        raise ValueError("control holds a value that is not finite")
+    frequency = float(frequency)
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"target frequency {frequency!r} is not a positive number")
+    edges = crossings(time, clock, level)
+    edges = edges[edges > start]
+    if edges.size < 10:
+        raise ValueError(f"the clock gives {edges.size} edges after {start:g} s, fewer than 10")
+
+    # one point per period
+    law = 1.0 / np.diff(edges)
+    volts = np.interp((edges[1:] + edges[:-1]) / 2, time, control)
+
+    # median of three
+    law = np.median([law[:-2], law[1:-1], law[2:]], axis=0)
+    volts = volts[1:-1]
+
+    # longest stretch that never falls
+    bounds = np.concatenate([[0], np.nonzero(np.diff(law) < 0)[0] + 1, [law.size]])
+    longest = np.argmax(np.diff(bounds))
+    law = law[bounds[longest]:bounds[longest + 1]]
+    volts = volts[bounds[longest]:bounds[longest + 1]]
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("control does not rise over the clock periods")
+    if not law[0] <= frequency <= law[-1]:
+        raise ValueError(f"{frequency / 1e6:.4g} MHz is outside the monotonic part of the law, "
+                         f"{law[0] / 1e6:.4g} to {law[-1] / 1e6:.4g} MHz at {volts[0]:.4f} to {volts[-1]:.4f} V")
+
+    above = np.argmax(law >= frequency)
+    if above == 0:
+        return float(volts[0])
+    share = (frequency - law[above - 1]) / (law[above] - law[above - 1])
+    return float(volts[above - 1] + share * (volts[above] - volts[above - 1]))

@@ -124,3 +124,10 @@ def grid_code(code):
     if not (0 <= code < CODES):
         raise ValueError(f"code {code!r} is outside 0 to {CODES - 1}")
     return int(min(math.floor(code / GRID + 0.5) * GRID, CODES - GRID))
+
+
+def range_spare_pct(blocks, target=TARGET_HZ):
+    """How far the law at code 0 lies above the target and at code 4095 below it, in percent."""
+    top = locked_frequency(0, blocks)
+    bottom = locked_frequency(CODES - 1, blocks)
+    return (top / target - 1.0) * 100.0, (1.0 - bottom / target) * 100.0

@@ -8,10 +8,16 @@ Xfirst half half_n clk half_n rst_n vdd vss sg13g2_dfrbp_1
 * second stage toggles on the falling edge of half
 Xsecond clk_sc quarter_n half_n quarter_n rst_n vdd vss sg13g2_dfrbp_1
 
-* Chopper clock, toggling once per clk_sc period. The toggle flop runs on clk_sc,
-* and the chop flop moves its state to the next rising edge of half, which falls
-* in the middle of an SC phase, where v_f sits near V_REF and the swap kicks least.
-Xthird eighth eighth_n clk_sc eighth_n rst_n vdd vss sg13g2_dfrbp_1
-Xchop chop chop_b half eighth rst_n vdd vss sg13g2_dfrbp_1
+* chop count, clk_sc divided by 16
+Xcount1 count1 count1_n clk_sc count1_n rst_n vdd vss sg13g2_dfrbp_1
+Xcount2 count2 count2_n count1_n count2_n rst_n vdd vss sg13g2_dfrbp_1
+Xcount3 count3 count3_n count2_n count3_n rst_n vdd vss sg13g2_dfrbp_1
+Xcount4 count4 count4_n count3_n count4_n rst_n vdd vss sg13g2_dfrbp_1
+
+* The chopper swaps once every eight clk_sc periods, since each swap leaves a
+* charge set by v_f's slope at that instant; a 16-clock window still holds one
+* whole chop period. The chop flop moves the count to the next rising edge of
+* half, mid-phase, where v_f sits near V_REF and the swap kicks least.
+Xchop chop chop_b half count4 rst_n vdd vss sg13g2_dfrbp_1
 
 .ends hulrc_div4

@@ -158,3 +158,22 @@ def test_read_columns_refuses_a_garbled_or_missing_record(tmp_path):
         measure.read_columns(CASES / "wrdata_square.txt", ["clk_sc"])
     with pytest.raises(OSError):
         measure.read_columns(tmp_path / "absent.txt", ["clk_sc", "clk_out"])
+
+
+def test_zero_crossing_of_a_line():
+    # y = 2 (x - 16.1): crosses at 16.1 whichever point comes first
+    assert measure.zero_crossing(16.0, -0.2, 16.4, 0.6) == pytest.approx(16.1)
+    assert measure.zero_crossing(16.4, 0.6, 16.0, -0.2) == pytest.approx(16.1)
+    # a falling line, both points on one side: extrapolated
+    assert measure.zero_crossing(15.0, 3.0, 15.5, 2.0) == pytest.approx(16.5)
+
+
+def test_zero_crossing_refuses_flat_or_garbled_points():
+    with pytest.raises(ValueError):
+        measure.zero_crossing(16.0, 1.0, 16.4, 1.0)
+    with pytest.raises(ValueError):
+        measure.zero_crossing(16.0, 1.0, 16.0, 2.0)
+    with pytest.raises(ValueError):
+        measure.zero_crossing(16.0, np.nan, 16.4, 2.0)
+    with pytest.raises(ValueError):
+        measure.zero_crossing(16.0, "garbled", 16.4, 2.0)

@@ -77,3 +77,18 @@ def test_bad_block_values_fail():
         trim.locked_frequency(0, blocks(50e3, 60e3, v_ref=1.5))
     with pytest.raises(ValueError):
         trim.trim(blocks(5e3, 6e3))
+
+
+def test_range_spare_at_both_ends():
+    values = blocks(37.5e3, 67.5e3)
+    top, bottom = trim.range_spare_pct(values)
+    assert top == pytest.approx((trim.locked_frequency(0, values) / 16e6 - 1) * 100)
+    assert bottom == pytest.approx((1 - trim.locked_frequency(4095, values) / 16e6) * 100)
+    # a target outside the range leaves a negative spare at that end
+    assert trim.range_spare_pct(values, target=trim.locked_frequency(0, values) * 1.02)[0] == pytest.approx(
+        100 / 1.02 - 100)
+    assert top > 0 and bottom > 0
+    # halving the resistance doubles the top frequency, so the spare moves by much more than 2x
+    fast_top, fast_bottom = trim.range_spare_pct(blocks(18.75e3, 33.75e3))
+    assert fast_top == pytest.approx((2 * (top / 100 + 1) - 1) * 100, rel=1e-6)
+    assert fast_bottom < 0

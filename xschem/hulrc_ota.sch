@@ -398,7 +398,7 @@ C {devices/lab_pin.sym} -580 -465 0 0 {name=l94 lab=chop_b}
 C {devices/lab_pin.sym} -580 -345 0 0 {name=l95 lab=chop}
 T {Chopped folded-cascode OTA} -1600 -1120 0 0 0.4 0.4 {}
 T {degenerated PMOS pair, folded into gain-boosted NMOS cascodes and a PMOS mirror, integrating onto C_int} -1600 -1070 0 0 0.25 0.25 {}
-T {chop swaps the pair's inputs, the fold nodes and the mirror's drains once per clk_sc period, so pair, sink and mirror mismatch are modulated and average out over the 16-clock window} -1600 -1040 0 0 0.25 0.25 {}
+T {chop swaps the pair's inputs, the fold nodes and the mirror's drains once every eight clk_sc periods, so pair, sink and mirror mismatch become a square wave that the 16-clock window averages out} -1600 -1040 0 0 0.25 0.25 {}
 T {with chop low (chop_b high), g1 is inp, a1 drives f1 and sp1 drives q1} -1600 -1010 0 0 0.25 0.25 {}
 T {6.8 uA,
 0.19 V drop} 460 -665 0 0 0.25 0.25 {}

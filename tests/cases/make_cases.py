@@ -30,6 +30,22 @@ def main():
     rows[21] = rows[21].rsplit(" ", 2)[0] + "\n"
     write("wrdata_garbled.txt", rows[:60])
 
+    # a VCO ramp at 1.08 V whose ring has not settled: after 0.6 us the first
+    # period reads 16.4 MHz, then 11.0 MHz and up by 0.8 MHz a period to 19.0 MHz
+    supply, rise = 1.08, 0.1e-9
+    edges = [0.45e-6, 0.53e-6, 0.61e-6]
+    for frequency in [16.4e6] + [11.0e6 + 0.8e6 * step for step in range(11)]:
+        edges.append(edges[-1] + 1 / frequency)
+    falls = [(edges[k] + edges[k + 1]) / 2 for k in range(len(edges) - 1)]
+    points = [(0.0, 0.0), (0.5e-6, 0.0)]
+    points += [point for edge in edges for point in ((edge - rise, 0.0), (edge + rise, supply))]
+    points += [point for fall in falls for point in ((fall - rise, supply), (fall + rise, 0.0))]
+    points.append((edges[-1] + 20e-9, supply))
+    time, clk = np.array(sorted(points)).T
+    v_c = np.interp(time, [0.0, 0.5e-6, 6e-6], [0.3, 0.3, supply - 0.2])
+    rows = [f" {t:.9e} {a:.6e} {t:.9e} {b:.6e}\n" for t, a, b in zip(time, clk, v_c)]
+    write("wrdata_vco_startup.txt", rows)
+
 
 if __name__ == "__main__":
     main()
