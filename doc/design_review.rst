@@ -5,7 +5,8 @@ Before any circuit was drawn, the plan was worked through concrete cases at
 the worst corner, from the specification and the plan alone, and every fault
 that could be shown with a failing case was recorded. A second pass over the
 plan added cases 9 to 11, and a review of the landed loop, read as waveforms,
-netlists and testbenches, added cases 12 to 21. The table keeps each case,
+netlists and testbenches, added cases 12 to 21, and a review of the change
+that followed the drawn core added cases 25 to 29. The table keeps each case,
 how bad it was, what the design does about it, and the run or test that
 covers it.
 
@@ -91,8 +92,9 @@ covers it.
        mismatch.
      - serious
      - The OTA is chopped at its input, its fold nodes and its PMOS mirror,
-       once per clk_sc period, so the offset is modulated and averages out in
-       each 16-clock window. What is left comes from the boosters.
+       once every eight clk_sc periods, so the offset is modulated and
+       averages out in each 16-clock window. What is left comes from the
+       boosters.
      - ``ota_residual`` row (30 seeds, extracted); ``ota_offset`` keeps the
        raw offset; the supply bench at the seed with the largest raw offset
        (1.37 mV) moved +0.0006% (README, chopper)
@@ -212,3 +214,52 @@ covers it.
      - serious
      - fref is held by 0.7 pF in the bias cell.
      - ``booster1_phase_margin``, ``booster2_phase_margin``
+   * - 25
+     - Three times C_F lowers the v_f pole from about 3.9e6/s to 1.5e6/s.
+       The loop already decays at half that pole, so the fast corner's lock
+       would move from about 7.5 us to near 14 us, past the 12 us from which
+       the lock row counts, while the chopper term would still be 0.36%.
+     - serious
+     - C_F stays as drawn and the chopper swaps less often (case 26). A C_F
+       1.5 times larger was tried on the fixed-clock bench only (Design
+       failures, chopper term over temperature).
+     - ``lock`` and ``startup`` at every corner
+   * - 26
+     - Blanking the OTA's output around each swap removes only the part of
+       the error that falls inside the blank, which depends on the OTA's
+       inner delay and on where the window falls, much as the error does.
+     - serious
+     - The error is a charge per swap, so the chopper swaps once every eight
+       clk_sc periods, one whole chop period in every 16-clock window. Three
+       more flops in hulrc_div4 count clk_sc down, and the chop flop still
+       moves mid-phase on the first divider stage.
+     - ``charge`` bench (``chop_ripple_pct_*``, ``chop_ripple_supply_pct``);
+       ``supply`` row at every corner
+   * - 27
+     - A C_F three times larger makes the loop run about 3.4% faster at the
+       same code, so the fast corner's trimmed code would leave 2.1% below
+       16 MHz at code 4095 and no grid code above it.
+     - serious
+     - With C_F unchanged the codes stay where they were. The loop bench
+       prints the law's spare at code 0 and code 4095 beside the trimmed and
+       grid codes, so a later change of C_F, C_S or R1 shows there.
+     - ``loop`` prints ``law_spare_code0_pct`` and
+       ``law_spare_code4095_pct``; ``function`` row
+   * - 28
+     - If the model locked where the mean of v_f equals V_REF, the chopper
+       term alone would use the 0.2% agreement row.
+     - serious
+     - The fixed-clock bench prints the term at each condition, and the model
+       will take it as an OTA offset at its corner, so only the term's
+       changes with supply and temperature are budgeted.
+     - ``charge`` bench; ``model_agreement`` row (listed until the model is
+       built)
+   * - 29
+     - The fixed-clock bench held R2 in circuit. At the slow corner's grid
+       code 1280 R2 is shorted in 11 of 16 clocks, and v_f's sawtooth is up
+       to 1.8 times steeper than the bench showed.
+     - serious
+     - The bench drives R2 from the RTL modulator at the corner's grid code,
+       clocked by clk_sc through d_cosim as in the loop, and it reads both
+       lock points over one whole bitstream and chop period.
+     - ``charge`` bench at every corner; ``drift`` row

@@ -155,6 +155,54 @@ Supply row after the mirror fix
    with the input chopper, since chop_residual drives the inputs from ideal
    sources. This is not traced yet, and the row is listed as missed.
 
+Chopper met v_f's sawtooth
+   With the chopper swapping once per clk_sc period the supply row missed at
+   fast (-0.137%, extracted, CI run of commit 34d9667). The fixed-clock bench
+   then read the OTA's mean output current beside the mean of v_f. The loop,
+   which locks where that current is zero, sat 0.97% above the charge
+   balance at 1.08 V and 0.91% at 1.32 V (fast, R2 in, 27 C). Each swap
+   turns the signal inside the OTA round while it is still settling, so
+   every swap leaves a charge, and its share moved with vdd. The chopper now
+   swaps once every eight clk_sc periods (three more flops in hulrc_div4),
+   which still leaves one whole chop period in each 16-clock window. The
+   supply change at fast fell to -0.018% (``signoff sim signoff/hulrc.toml
+   supply --corner fast``, extracted core, commit d843dd5). The bench now
+   drives R2 from the modulator at the corner's grid code and prints the term
+   (``chop_ripple_pct``) at each of its conditions.
+
+Chopper term over temperature
+   After the change the term moves by 0.006% (fast), 0.017% (slow) and
+   -0.010% (typ) from 1.08 to 1.32 V, within the 0.02% budget, but by
+   0.048%, 0.065% and 0.1125% from -40 to 85 C against 0.05% (``make charge``
+   at each corner, commit d843dd5). We took one group of choppers away at a
+   time on the same bench (typ, 1.2 V, code 2560, scratch copies of the bench
+   on commit d843dd5). With the mirror chopper held the term read 0.258,
+   0.316 and 0.371% at -40, 27 and 85 C, with the input and fold choppers
+   held 0.081, 0.069 and 0.068%, and with all of them running 0.261, 0.323
+   and 0.374%. The input and fold choppers make the term and nearly all of
+   its change. A 5 pF capacitor on V_REF left it as it was (0.263, 0.329 and
+   0.387%), so the gate settling through the divider's 37.5 kOhm is not the
+   cause. A C_F 1.5 times larger (a 2.6 pF MIM added to v_f in the bench,
+   slow corner) cut the term at 27 C from 0.208 to 0.133% but its change
+   over temperature only from 0.065 to 0.052%, so it was not drawn. The
+   term grows with temperature at every corner, which points at a settling
+   time inside the pair and fold path, but that is a guess until a run
+   shows it. The item is listed.
+
+Supply row at slow after the slower chopper
+   With the eight-period chopper the supply row reads +0.116% at slow, where
+   the bench trims at 1.2 V to code 1149 and runs grid code 1024
+   (``signoff sim signoff/hulrc.toml supply --corner slow``, commit d843dd5).
+   On the same bench the old chopper gave +0.0053% and the chopper held in
+   one static state +0.119% (scratch configurations that only swap the
+   divider, same commit). So the term is in the loop without any chopping,
+   and the old chopper's own ripple term, which fell with vdd, cancelled it.
+   The fixed-clock bench at code 1024 moves the OTA's lock by +0.044% (the
+   charge balance +0.019%), so about +0.07% arises in the loop itself. Our
+   guess is the loop's response to the bitstream, whose pattern is four
+   clocks long at this code, through the VCO's gain, which moves with vdd.
+   This is not traced yet, and the row is listed as missed.
+
 Loop-gain bench on the extracted core
    The loop_gain bench broke its loops by the schematic's instance names
    (xmc1 in hulrc_ota), and the CI run of commit 34d9667 stopped it at every

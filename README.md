@@ -146,7 +146,7 @@ built yet, are listed in `signoff/pending`, which CI prints.
 | cell | source | contents |
 |---|---|---|
 | hulrc_vco | xschem/hulrc_vco.sch | five-stage current-starved ring with an rppd-defined V-to-I, level-restoring buffer |
-| hulrc_div4 | spice/hulrc_div4.spice | ripple divider of two sg13g2_dfrbp_1, and the chopper clock from two more, reset by rst_n |
+| hulrc_div4 | spice/hulrc_div4.spice | ripple divider of two sg13g2_dfrbp_1, and the chopper clock from five more (clk_sc counted down by 16, then retimed mid-phase), reset by rst_n |
 | hulrc_nonoverlap | spice/hulrc_nonoverlap.spice | dump phases from a NOR latch on a delayed clock, charge phases gated inside them |
 | hulrc_sc | xschem/hulrc_sc.sch | two C_S of 0.75 pF (cap_cmim), their switches, C_F of 5.2 pF |
 | hulrc_rref | xschem/hulrc_rref.sch | R1, R2 and R3 strips, each shunted by its own switch, and the select inverters |
@@ -215,28 +215,59 @@ the raw OTA offset was 0.62 mV sigma merged and 0.75 mV on Magic's netlist.
 
 ## Chopper
 
-The OTA is chopped once per clk_sc period. The chop flop in hulrc_div4 takes
-its state from a toggle on clk_sc and moves it on the next rising edge of the
-first divider stage, which falls in the middle of an SC phase, where v_f sits
-near V_REF, and can never change order with the phases. The input chopper
-swaps the pair's gates, the fold chopper swaps the pair and sink drains
-between the two cascodes, and the mirror chopper swaps the PMOS mirror's
-drains between its cascodes. The offset of the pair, the sinks and the mirror
-is then a square wave two clk_sc periods long, which averages out in every
-16-clock window. What stays is the gain boosters' offset, which moves the fold
-nodes (the ``ota_residual`` row).
+The OTA is chopped once every eight clk_sc periods, so a chop period is 16
+clk_sc periods long and every 16-clock window holds exactly one. Three ripple
+flops in hulrc_div4 count clk_sc down, and the chop flop moves the count to
+the next rising edge of the first divider stage, which falls in the middle
+of an SC phase, where v_f sits near V_REF, and can never change order with
+the phases. The input chopper swaps the pair's gates, the fold chopper swaps
+the pair and sink drains between the two cascodes, and the mirror chopper
+swaps the PMOS mirror's drains between its cascodes. The offset of the pair,
+the sinks and the mirror is then a square wave that the window mean cancels.
+What stays is the gain boosters' offset, which moves the fold nodes (the
+``ota_residual`` row).
 
-Each swap moves charge between v_f, V_REF and the pair's gates, and this kick
-shifts the locked frequency by about +0.65% (fixed-clock bench, fast, 27 C,
-schematic). It is trimmed out with the rest.
-What must stay small is its change with supply and temperature, which the
-fixed-clock bench `benches/charge.py` prints (`make charge CORNER=fast`).
+Each swap leaves a charge, because it turns the signal inside the OTA round
+while it is still settling and moves charge between v_f, V_REF and the
+pair's gates. Chopping once per clk_sc period made this term about 1% of
+frequency at fast and moved it with vdd, which failed the supply row there
+(Design failures, chopper met v_f's sawtooth). Swapping eight times less
+often cuts it to about 0.2 to 0.3%. The term is trimmed out with the rest,
+and only its changes matter. The fixed-clock bench `benches/charge.py`
+(`make charge CORNER=...`, outside CI) prints them. It runs the switched
+capacitor, R_REF, V_REF and the chopped OTA of the extracted core with the
+OTA's output held at the loop's v_c and R2 driven by the modulator at the
+corner's grid code, and reads two lock points from each run and a 0.4%
+frequency step: the charge balance, where the mean of v_f equals V_REF, and
+the OTA's own lock, where its mean output current is zero. The term
+(`chop_ripple_pct`) is the second against the first, and the kick
+(`kick_pct`) is the balance with the chopper running against the mean of
+its two static states. Commit d843dd5 gave:
 
-The supply bench was run once outside CI with mismatch on every device, at
-seed 27, whose raw OTA offset (1.37 mV) is the largest of the 30 seeds of
-the ota_offset run in the CI run of commit 38bbf5c (typ, extracted core,
-12 us near-lock runs). It trimmed to code 2230, ran at grid code 2304, and
-moved +0.0006% from 1.08 to 1.32 V.
+| figure (%) | budget | typ (2560) | slow (1280) | fast (3840) |
+|---|---|---|---|---|
+| chop_ripple_pct at 1.08, 1.2, 1.32 V, 27 C | | 0.327, 0.323, 0.317 | 0.195, 0.208, 0.212 | 0.184, 0.190, 0.190 |
+| chop_ripple_pct at -40, 85 C, 1.2 V | | 0.261, 0.374 | 0.167, 0.232 | 0.173, 0.221 |
+| chop_ripple_supply_pct | ±0.02 | -0.010 | +0.017 | +0.006 |
+| chop_ripple_temp_pct | 0.05 | 0.1125 (missed) | 0.065 (missed) | 0.048 |
+| kick_supply_pct | ±0.02 | -0.007 | -0.007 | -0.002 |
+| kick_temp_pct | 0.02 | 0.029 (missed) | 0.016 | 0.013 |
+| OTA lock, 1.08 to 1.32 V | | +0.012 | +0.035 | -0.023 |
+| charge balance, 1.08 to 1.32 V | | +0.022 | +0.018 | -0.030 |
+
+The term's change over temperature misses its budget at typ and slow and is
+listed in `signoff/pending` (Design failures, chopper term over temperature).
+The drift row still holds it (Results).
+
+The raw offset now shows in single periods as a slow square wave. A
+near-lock loop run at typ with mismatch on every device, at the seed whose
+raw OTA offset is the largest of 200 (seed 33, -1.18 mV, 2.3 sigma of the
+0.505 mV of that run), stayed within 0.0003% from 6 us and gave a period
+spread of 6.49% rms (-11.0% to +12.5%) and a shortest period of 55.93 ns,
+against 6.23% rms (-10.1% to +11.3%) and 56.02 ns without mismatch. Both are
+`benches/near_lock.py` on commit d843dd5, the nominal one through
+`signoff sim benches/diagnostics.toml near_lock --corner typ` and the seeded
+one by hand with the same netlist and the kit's mismatch sections at seed 33.
 
 ## Ports
 
