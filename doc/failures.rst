@@ -198,10 +198,14 @@ Supply row at slow after the slower chopper
    divider, same commit). So the term is in the loop without any chopping,
    and the old chopper's own ripple term, which fell with vdd, cancelled it.
    The fixed-clock bench at code 1024 moves the OTA's lock by +0.044% (the
-   charge balance +0.019%), so about +0.07% arises in the loop itself. Our
-   guess is the loop's response to the bitstream, whose pattern is four
-   clocks long at this code, through the VCO's gain, which moves with vdd.
-   This is not traced yet, and the row is listed as missed.
+   charge balance +0.019%), so about +0.07% arises in the loop itself. With
+   the chopper held, the loop moved +0.125% at code 1280 and +0.031% at
+   code 0, where R2 never switches (scratch runs of the supply bench at a
+   fixed code, same commit). So most of the term is the loop's response to
+   the bitstream, which the fixed clock of that bench leaves out. How it
+   moves with vdd (the VCO's gain, the loop's bandwidth or the period
+   modulation's effect on the charge per period) is not traced yet, and the
+   row is listed as missed.
 
 Loop-gain bench on the extracted core
    The loop_gain bench broke its loops by the schematic's instance names
