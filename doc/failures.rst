@@ -187,7 +187,17 @@ Chopper term over temperature
    over temperature only from 0.065 to 0.052%, so it was not drawn. The
    term grows with temperature at every corner, which points at a settling
    time inside the pair and fold path, but that is a guess until a run
-   shows it. The item is listed.
+   shows it.
+
+   If the term came from a settling time alone, a swap made while v_f is
+   still above its mean would cancel part of it. We moved the chop flop to
+   the falling edge of clk that follows the phase start, 31 ns into the
+   125 ns phase (an inverter on clk, scratch copy with the R2 dummies of
+   the next entry, typ, 1.2 V). The term rose to 0.302, 0.359 and 0.395% at
+   -40, 27 and 85 C, and its change fell only to 0.092%. The earlier swap
+   added 0.041% at -40 C and 0.021% at 85 C, so a later one would widen
+   the change, and the swap stays mid-phase. That is the third recorded
+   attempt, and the item stays listed.
 
 Supply row at slow after the slower chopper
    With the eight-period chopper the supply row reads +0.116% at slow, where
@@ -202,10 +212,21 @@ Supply row at slow after the slower chopper
    the chopper held, the loop moved +0.125% at code 1280 and +0.031% at
    code 0, where R2 never switches (scratch runs of the supply bench at a
    fixed code, same commit). So most of the term is the loop's response to
-   the bitstream, which the fixed clock of that bench leaves out. How it
-   moves with vdd (the VCO's gain, the loop's bandwidth or the period
-   modulation's effect on the charge per period) is not traced yet, and the
-   row is listed as missed.
+   the bitstream, which the fixed clock of that bench leaves out.
+
+   The R2 switches were the cause. With M2 and M3 replaced by ideal
+   voltage-controlled switches of 25 Ohm, the same bench gave +0.019% at
+   slow (grid code 1024, scratch netlist of commit 87e3a99). The loop still
+   modulated its clk_sc periods by ±4 to 5% in step with the bitstream, so
+   the loop's response to the bitstream stayed, and it hardly changes with
+   vdd. What changes is the channel charge of the two 40/0.13 um switches,
+   which goes onto n1 to n3 at every bit edge and reaches
+   v_f through the 1.3 kOhm of R1's rhigh. It scales with vdd minus the
+   threshold, while the charge that C_S brings scales with vdd. Dummy
+   switches of half the width on each node, driven by an inverter from g2,
+   now take that charge back. The slow corner then trims to code 1157 and
+   runs grid code 1280, and the row reads +0.060% (the same bench on the
+   drawn schematic, against +0.125% at that code before).
 
 Loop-gain bench on the extracted core
    The loop_gain bench broke its loops by the schematic's instance names

@@ -130,6 +130,34 @@ N 0 1710 0 1760 {}
 N 0 1760 700 1760 {}
 N 700 1760 700 1710 {}
 N 0 1760 -100 1760 {}
+N -980 560 -980 530 {}
+N -980 530 -980 500 {}
+N -980 670 -980 700 {}
+N -980 700 -980 730 {}
+N -1020 560 -1020 615 {}
+N -1020 615 -1020 670 {}
+N -1100 615 -1020 615 {}
+N -980 590 -980 615 {}
+N -980 615 -980 640 {}
+N -980 615 -940 615 {}
+N 700 140 1300 140 {}
+N 1300 140 1300 170 {}
+N 1300 170 1440 170 {}
+N 1440 170 1440 50 {}
+N 1440 50 1300 50 {}
+N 1300 50 1300 80 {}
+N 700 280 1300 280 {}
+N 1300 280 1300 310 {}
+N 1300 310 1440 310 {}
+N 1440 310 1440 190 {}
+N 1440 190 1300 190 {}
+N 1300 190 1300 220 {}
+N 700 860 1300 860 {}
+N 1300 860 1300 890 {}
+N 1300 890 1440 890 {}
+N 1440 890 1440 770 {}
+N 1440 770 1300 770 {}
+N 1300 770 1300 800 {}
 C {devices/iopin.sym} -1400 60 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1400 340 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -200 0 0 1 {name=p3 lab=v_f}
@@ -306,3 +334,33 @@ T {stacked pair, since n4 sits near vss
 where a single device leaks
 0.5 nA hot at ff} 810 1190 0 0 0.25 0.25 {}
 T {undrawn bulks are at vss} -420 1800 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 560 0 0 {name=MPg2b l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.68p as=1.36p pd=4.68u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 670 0 0 {name=MNg2b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {devices/lab_pin.sym} -980 500 0 0 {name=l40 lab=vdd}
+C {devices/lab_pin.sym} -980 730 0 0 {name=l41 lab=vss}
+C {devices/lab_pin.sym} -1100 615 0 0 {name=l42 lab=g2}
+C {devices/lab_pin.sym} -940 615 0 1 {name=l43 lab=g2b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 110 0 0 {name=MD1 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.4p as=6.8p pd=20.68u ps=41.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {devices/lab_pin.sym} 1300 110 0 1 {name=l44 lab=vss text_size_0=0}
+C {devices/lab_pin.sym} 1260 110 0 0 {name=l45 lab=g2b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 250 0 0 {name=MD2 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=6.8p as=10.2p pd=41.36u ps=62.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {devices/lab_pin.sym} 1300 250 0 1 {name=l46 lab=vss text_size_0=0}
+C {devices/lab_pin.sym} 1260 250 0 0 {name=l47 lab=g2b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 830 0 0 {name=MD3 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.4p as=6.8p pd=20.68u ps=41.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
+text_size_3=0}
+C {devices/lab_pin.sym} 1300 830 0 1 {name=l48 lab=vss text_size_0=0}
+C {devices/lab_pin.sym} 1260 830 0 0 {name=l49 lab=g2b}
+T {dummies switch the other way and take back
+the channel charge that M2 and M3 leave on
+each node at a bit edge, each with half the
+width of the switches on its node} 1150 920 0 0 0.25 0.25 {}
+T {dummy drive, one gate after g2} -1100 460 0 0 0.25 0.25 {}
