@@ -226,7 +226,11 @@ Supply row at slow after the slower chopper
    switches of half the width on each node, driven by an inverter from g2,
    now take that charge back. The slow corner then trims to code 1157 and
    runs grid code 1280, and the row reads +0.060% (the same bench on the
-   drawn schematic, against +0.125% at that code before).
+   drawn schematic, against +0.125% at that code before). The CI run of
+   commit 6a759dc gave -0.0049% at typ (+0.069% before), +0.060% at slow
+   and -0.072% at fast (-0.018% before), so the fast corner, where R2 is
+   shorted in one clock of 16, moved the other way and is now the nearest
+   to the limit.
 
 Loop-gain bench on the extracted core
    The loop_gain bench broke its loops by the schematic's instance names
@@ -479,3 +483,11 @@ CI time with the extracted core
    puts both back, and its netlist gives Magic's locked frequency within
    0.0001% in 28% less CPU (README, Blocks). The loop configuration
    simulates that netlist now.
+
+   The clean-clone ``.ci/run`` of commit 6a759dc took 6626 s on 8 cores,
+   with 48,300 s of CPU. A 6 us near-lock run alone took 496 s of CPU on
+   that commit and 433 s on commit 03a533f (same machine, scratch copies of
+   the near_lock bench), so the slower chopper's flops and the R2 dummies
+   cost about 15%. We guess that the rest comes from the machine and from
+   about twelve runs sharing its eight cores, which no run has shown yet.
+   The CI time is listed.

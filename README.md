@@ -36,100 +36,100 @@ same supply.
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap
 wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
-The table below is from `.ci/run` on a clean clone of commit 38bbf5c. The
-design has changed since: the OTA's mirror is 10.5/6 um, its sinks, RD and
-C_int were resized for noise, and fref carries 0.7 pF. The rows measured on
-this design so far follow the table, each with its run.
+Every figure below is from one `.ci/run` on a clean clone of commit 6a759dc
+with an empty HOME. The loop benches (loop, startup, drift, supply), the OTA
+decks and the loop-gain bench simulate the drawn core from its extraction
+(capacitance, fingers merged) with every other block from its schematic,
+which the table marks "extracted". The phases and bias start-up decks hold
+no part of the core and are marked "schematic". The supply row runs at 27 C
+at each corner's process.
 
-| row | limit | typ | slow | fast | status |
+| row | limit | typ | slow | fast | netlist |
 |---|---|---|---|---|---|
-| function_typ, function: locked frequency against 16 MHz (%) | ±3 | +0.814 | timed out | timed out | met at typ (startup gives -1.231 slow, +1.442 fast) |
-| lock: worst window from 12 us against the one ending at 28 us (%) | 0.1 | 0.0005 | timed out | timed out | met at typ |
-| startup: the same with v_c starting at vdd (%) | 0.1 | 0.0055 | 0.0045 | 0.0033 | met |
-| drift: -40 C and 85 C against 27 C, fixed code (%) | ±0.5 | +0.363 | -0.409 | +1.273 | missed at fast, open |
-| supply: 1.32 V against 1.08 V, 27 C (%) | ±0.1 | -0.010 | +0.003 | -0.035 | met |
-| ota_noise: 10 Hz to 100 kHz, input-referred (uVrms) | 30 | 26.6 | 24.4 | 28.1 | met |
-| freq_noise: estimate from the OTA's .noise (ppm) | reported | 118 | 121 | 114 | stretch |
-| ota_offset: sigma of 30 seeds, raw (mV) | 2 | 0.654 | | | met |
-| ota_residual: mean ± 3 sigma of 30 seeds, chopped (mV) | ±0.2 | +0.170, -0.125 (from the 30 samples' run logs) | | | met |
-| charge_start_margin (ns) | 0.3 min | 0.513 | 0.718 | 0.415 | met |
-| charge_end_margin (ns) | 0.5 min | 1.594 | 2.064 | 1.351 | met |
-| supply_current at 1.2 V (uA) | 100 | 46.0 | | | met |
+| function: locked frequency against 16 MHz, grid code (%) | ±3 | -0.028 | -1.842 | -1.780 | extracted |
+| lock: worst window from 12 us against the one ending at 28 us (%) | 0.1 | 0.00075 | 0.01055 | 0.00466 | extracted |
+| startup: the same with v_c starting at vdd (%) | 0.1 | 0.00624 | 0.01428 | 0.00051 | extracted |
+| drift: -40 C and 85 C against 27 C, fixed code (%) | ±0.5 | -0.233 (85 C) | -0.277 (-40 C) | -0.184 (85 C) | extracted |
+| drift at -40 C and at 85 C (%) | | -0.105, -0.233 | -0.277, -0.161 | -0.151, -0.184 | extracted |
+| supply: 1.32 V against 1.08 V, 27 C (%) | ±0.1 | -0.0049 | +0.0603 | -0.0720 | extracted |
+| ota_noise: 10 Hz to 100 kHz, input-referred (uVrms) | 30 | 22.39 | 20.25 | 23.75 | extracted |
+| ota_noise_slow_hot: slow at 85 C (uVrms) | 30 | | 27.80 | | extracted |
+| freq_noise: estimate from the OTA's .noise (ppm) | reported | 99.4 | 99.9 | 95.9 | extracted |
+| ota_offset: sigma of 30 seeds, raw (mV) | 2 | 0.555 | | | extracted |
+| ota_residual: mean ± 3 sigma of 30 seeds, chopped (mV) | ±0.2 | -0.144 to +0.163 | | | extracted |
+| chop_running_offset (mV) | ±0.2 | +0.009 | -0.055 | +0.058 | extracted |
+| supply_current at 1.2 V (uA) | 100 | 46.5 | | | extracted |
+| charge_start_margin (ns) | 0.3 min | 0.514 | 0.718 | 0.415 | schematic |
+| charge_end_margin (ns) | 0.5 min | 1.594 | 2.063 | 1.352 | schematic |
+| booster1_phase_margin, booster on MC1 (deg) | 60 min | 64.16 | 65.34 | 65.18 | extracted |
+| booster1_gain_margin (dB) | 10 min | 26.48 | 24.01 | 27.33 | extracted |
+| booster2_phase_margin, booster on MC2 (deg) | 60 min | 65.10 | 65.04 | 66.31 | extracted |
+| booster2_gain_margin (dB) | 10 min | 21.22 | 19.84 | 22.80 | extracted |
+| mirror_phase_margin, mirror diode through MPC1 (deg) | 60 min | 79.81 | 74.30 | 83.96 | extracted |
+| mirror_gain_margin (dB) | 10 min | 16.80 | 14.75 | 18.32 | extracted |
+| bias_loop_gain, constant-gm loop, largest over frequency | 0.5 max | 0.371 | 0.348 | 0.390 | extracted |
+| bias_startup_leak, MS3 and MS4 against the core branch (%) | 1 max | 0.016 | 0.0002 | 0.59 | extracted |
+| bias_startup_slow, from 5 us after a 100 us ramp (%) | 20 max | 0.007 | 0.022 | 0.003 | schematic |
+| bias_startup_fast, from 5 us after a 1 us ramp (%) | 20 max | 0.74 | 11.9 | 4.15 | schematic |
+| trimmed and grid code | | 2535, 2560 | 1161, 1280 | 3805, 3840 | |
+| law's spare at code 0 and code 4095 (%) | | 38.3, 22.1 | 14.9, 35.2 | 69.8, 4.5 | |
+| locked frequency from power-up (MHz) | | 15.9955 | 15.7053 | 15.7152 | extracted |
+| time to stay within 0.1%, from power-up (us) | | 5.61 | 8.34 | 5.68 | extracted |
+| time to stay within 0.1%, from v_c at vdd (us) | | 5.99 | 8.44 | 6.86 | extracted |
+| clk_out periods after 12 us, rms and extremes against their mean (%) | | 6.20, -10.3 to +10.8 | 3.31, -8.8 to +4.9 | 11.07, -25.0 to +19.6 | extracted |
+| shortest clk_out period after 12 us (ns) | | 56.11 | 58.11 | 47.87 | extracted |
+| lowest v_f after 12 us (V) | | 0.194 | 0.193 | 0.180 | extracted |
+| booster crossover, MC1 and MC2 (MHz) | | 0.88, 0.93 | 1.08, 1.17 | 0.72, 0.75 | extracted |
+| bias cell time to 90%, 100 us and 1 us ramps (us) | | 79.2, 0.57 | 73.6, 0.66 | 76.1, 0.56 | schematic |
+| CPU time of the 30 us loop run (s) | | 3251 | 3128 | 3266 | |
 
-The slow and fast loop benches ran into their 100-minute limit at 24.4 us on
-that run, with the crossing runs sharing the machine for its first 30
-minutes, so their function and lock figures are missing. The startup bench
-locks at every corner (figures above). The drift row regressed with the
-chopper at fast (Design failures, drift regressed with the chopper).
+The settle times count from the supply ramp (loop) and from the supply step
+with rst_n released at 1.5 us (startup). The drift row is the larger of the
+two ends. At the grid code the loop runs 1.8% below 16 MHz at slow and fast,
+since the per-period law in `hulrc/trim.py` leaves out the loop's response
+to the bitstream and the charge transfer's own terms, which the model will
+carry. The supply row read +0.116% at slow before the dummy switches
+beside R2 took back the switches' channel charge (Design failures, supply
+row at slow after the slower chopper).
 
-Rows measured on the present design:
+The cold end at slow splits as follows, from the block runs that the drift
+bench makes at each temperature and the per-period law at code 1280 (same
+CI run). R_REF alone moves the law by -0.223% from 27 to -40 C and the other
+blocks (C_S, C_F, V_REF) by +0.021%, so the law gives -0.202% and the loop
+runs 0.075% below it. On the fixed-clock bench the chopper term at slow
+falls from 0.208% to 0.167% between 27 and -40 C (commit d843dd5, before
+the R2 dummies), which is about half of that remainder. At typ the hot end
+splits into -0.148% of R_REF, -0.009% of the other blocks and -0.076% of the
+loop beyond the law.
 
-| row | limit | figure | netlist and run |
-|---|---|---|---|
-| drift (%) | ±0.5 | -0.459 at slow (-40 C against 27 C) | extracted core, `signoff sim signoff/hulrc.toml drift --corner slow`, commit a180580 |
-| drift (%) | ±0.5 | -0.464 at fast | schematic core, the same bench at fast, commit f4c7c40 |
-| supply (%) | ±0.1 | -0.1366 at fast, the other corners within ±0.0053 | extracted core, `.ci/run` of commit 34d9667; missed at fast and listed |
-| ota_offset, sigma of 30 seeds (mV) | 2 | 0.555 | extracted core, `signoff sim signoff/hulrc.toml ota_offset`, typ |
-| ota_residual, 3 sigma of 30 seeds (mV) | ±0.2 | 0.163 | the same run |
-| chop_running_offset (mV) | ±0.2 | +0.021, -0.088, +0.156 at typ, slow, fast | extracted core, `signoff sim signoff/hulrc.toml chop_residual` |
-| ota_noise at slow, 85 C (uVrms) | 30 | 27.9 | extracted core, `signoff sim signoff/hulrc_core.toml ota_noise --corner slow --at temp=85` |
+The whole `.ci/run` took 6626 s of wall time on 8 cores and about 48,300 s of
+CPU (805 minutes user, 2.6 minutes system), against the 60-minute limit of the
+CI and the specification's 30-minute aim. The 30 us loop and startup runs and
+the 12 us near-lock runs took 40,150 s of it (83%).
+The same near-lock bench, stopped at 6 us and run alone on the same
+machine after CI (`signoff sim benches/diagnostics.toml near_lock --corner
+typ` on scratch copies), took 433 s of CPU on commit 03a533f and 496 s on
+this design, so the design costs about 15% more per run. Inside CI the 12 us
+runs of this commit took 1110 to 1440 s with about twelve runs sharing the
+eight cores, while the CI run of commit 03a533f needed 550 to 650 s for
+them on the machine of that time. We guess that the rest of the rise is the
+machine and the sharing of its cores, which no run has shown yet. CI misses its time limit on this machine, and the
+item is listed in `signoff/pending`.
 
-Other figures printed by the run of commit 38bbf5c:
+The drawn core on its own (`signoff run signoff/hulrc_core.toml`, same CI
+run, extracted): zero DRC errors, LVS match, 64275 um2, 2573 fF of wiring,
+OTA noise 22.39, 20.25 and 23.75 uVrms at typ, slow and fast, and the
+planted layout fault caught by LVS.
 
-| figure | typ | slow | fast | bench |
-|---|---|---|---|---|
-| trimmed and grid code | 2526, 2560 | 1153, 1280 | 3801, 3840 | loop |
-| locked frequency (MHz) | 16.130 | 15.803 | 16.231 | loop (typ), startup |
-| time to stay within 0.1%, from power-up (us) | 6.4 | | | loop |
-| time to stay within 0.1%, from v_c at vdd (us) | 4.9 | 4.9 | 8.3 | startup |
-| shortest clk_out period after 12 us (ns) | 56.0 | | | loop |
-| clk_out periods, rms and extremes against their mean (%) | 5.96, -9.6 to +11.2 | | | loop |
-| lowest v_f after 12 us (V) | 0.183 | | | loop |
-| OTA systematic offset (mV) | 0.031 | 0.013 | 0.251 | ota_noise |
-| OTA input pair headroom (mV) | 182 | 43 | 334 | ota_noise |
-| OTA Gm (uS) | 24.5 | 23.1 | 26.3 | ota_noise |
-| CPU time of one 30 us loop run (s) | 3716 | | | loop |
-
-The period spread at typ fell from 9.2% rms (-9.4% to +25.8%) in the first
-loop to 5.96% rms. At the crossings with fast resistors, where the grid code
-is 3840, it is 10.6 to 11.3% rms, and the shortest period is 46.5 ns (X3,
-schematic near-lock run in `doc/crossings.rst`).
-
-
-The drawn core on its own (`signoff run signoff/hulrc_core.toml`, extracted):
-zero DRC errors, LVS match, 61273 um2, 2624 fF of wiring, OTA noise 26.6,
-24.4 and 28.1 uVrms at typ, slow and fast, and the planted layout fault
-caught by LVS.
-
-The IP's local feedback loops were run on the extracted core of commit
-2733470 with `signoff sim signoff/hulrc.toml loop_gain --corner
-typ,slow,fast`, and the bias start-up on the schematic of commit a2414f3
-with the bench bias_startup. Each loop is broken at one gate by
-Middlebrook's double injection (`hulrc/loopgain.py`), with every other loop
-closed, the OTA's output servoed to the v_c at which the VCO runs at 16 MHz,
-and its real loads (fold chopper, C_int, the VCO, wire loads). The two
-boosters are not symmetric, since MC1 drains into the mirror diode and MC2
-into v_c, so both are run, each in both static chop states, and the worse
-state is kept. V_REF is a resistor divider and the VCO's V-to-I is an
-open-loop degenerated transistor, so the IP holds no other feedback
-amplifier, and since the VCO's current follows v_c, hulrc_ota_bias is the
-only self-biased block.
-
-| row | limit | typ | slow | fast |
-|---|---|---|---|---|
-| booster1_phase_margin: booster on MC1 (deg) | 60 min | 64.16 | 65.34 | 65.18 |
-| booster1_gain_margin (dB) | 10 min | 26.48 | 24.01 | 27.33 |
-| booster2_phase_margin: booster on MC2 (deg) | 60 min | 65.10 | 65.04 | 66.31 |
-| booster2_gain_margin (dB) | 10 min | 21.22 | 19.84 | 22.80 |
-| mirror_phase_margin: mirror diode through MPC1 (deg) | 60 min | 79.81 | 74.30 | 83.96 |
-| mirror_gain_margin (dB) | 10 min | 16.80 | 14.75 | 18.32 |
-| bias_loop_gain: constant-gm loop, largest over frequency | 0.5 max | 0.371 | 0.348 | 0.390 |
-| bias_startup_leak: MS3 and MS4 against the core branch (%) | 1 max | 0.016 | 0.0002 | 0.59 |
-| bias_startup_slow: from 5 us after a 100 us ramp (%) | 20 max | 0.021 | 0.047 | 0.006 |
-| bias_startup_fast: from 5 us after a 1 us ramp (%) | 20 max | 0.79 | 11.3 | 3.66 |
-| booster crossover, MC1 and MC2 (MHz) | | 0.88, 0.93 | 1.08, 1.17 | 0.72, 0.75 |
-| bias cell current at the operating point (uA) | | 5.96 | 4.70 | 7.48 |
-| time to 90% of it, 100 us and 1 us ramps (us) | | 79.4, 0.57 | 73.5, 0.66 | 76.4, 0.56 |
+Each of the IP's local feedback loops is broken at one gate by Middlebrook's
+double injection (`hulrc/loopgain.py`), with every other loop closed, the
+OTA's output servoed to the v_c at which the VCO runs at 16 MHz, and its
+real loads (fold chopper, C_int, the VCO, wire loads). The two boosters are
+not symmetric, since MC1 drains into the mirror diode and MC2 into v_c, so
+both are run, each in both static chop states, and the worse state is kept.
+V_REF is a resistor divider and the VCO's V-to-I is an open-loop degenerated
+transistor, so the IP holds no other feedback amplifier, and since the VCO's
+current follows v_c, hulrc_ota_bias is the only self-biased block.
 
 The boosters first had 38 to 48 degrees, and fref now has a 0.7 pF
 capacitor (Design failures, gain boosters short of phase margin). After a
@@ -257,7 +257,10 @@ its two static states. Commit d843dd5 gave:
 
 The term's change over temperature misses its budget at typ and slow and is
 listed in `signoff/pending` (Design failures, chopper term over temperature).
-The drift row still holds it (Results).
+The drift row still holds it (Results). These figures predate the dummy
+switches beside R2 (commit 6a759dc), and the bench has not been run on that
+commit. A swap moved 31 ns earlier in the phase, tried on a scratch copy
+with the dummies, gave 0.302, 0.359 and 0.395% at -40, 27 and 85 C at typ.
 
 The raw offset now shows in single periods as a slow square wave. A
 near-lock loop run at typ with mismatch on every device, at the seed whose
@@ -284,8 +287,8 @@ top rail, so clk_out runs at the VCO's top frequency (74 MHz at typ and 87 MHz
 at fast, from the VCO bench `benches/vco.sp`). After release the loop pulls in
 from the rail. The startup bench starts from a supply step with v_c at vdd
 and releases rst_n at 1.5 us, and the loop stays within 0.1% of its final
-frequency from 3.4 us (typ), 3.4 us (slow) and 6.8 us (fast) after the
-release (CI run of commit 38bbf5c, extracted core). Logic on clk_out must be held off until then.
+frequency from 4.5 us (typ), 6.9 us (slow) and 5.4 us (fast) after the
+release (CI run of commit 6a759dc, extracted core). Logic on clk_out must be held off until then.
 
 ## Trim
 
