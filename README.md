@@ -258,8 +258,12 @@ its two static states. Commit d843dd5 gave:
 The term's change over temperature misses its budget at typ and slow and is
 listed in `signoff/pending` (Design failures, chopper term over temperature).
 The drift row still holds it (Results). These figures predate the dummy
-switches beside R2 (commit 6a759dc), and the bench has not been run on that
-commit. A swap moved 31 ns earlier in the phase, tried on a scratch copy
+switches beside R2 (commit 6a759dc). On that commit the bench at typ gave a
+term of 0.317, 0.314 and 0.304% at 1.08, 1.2 and 1.32 V and 0.250 and
+0.372% at -40 and 85 C, so chop_ripple_supply_pct -0.013 and
+chop_ripple_temp_pct 0.122, and a kick_supply_pct of -0.003 and
+kick_temp_pct of 0.032 (`make charge CORNER=typ`, 8448 s of CPU). The slow
+and fast corners were not run on that commit. A swap moved 31 ns earlier in the phase, tried on a scratch copy
 with the dummies, gave 0.302, 0.359 and 0.395% at -40, 27 and 85 C at typ.
 
 The raw offset now shows in single periods as a slow square wave. A
