@@ -4,7 +4,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEM ?= xschem
 CELLS_SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(CELLS_SCH))
-COSIM := build/cosim/hulrc_dsm_cosim.so
+COSIM := build/cosim/hulrc_logic_cosim.so
 PYTHON_DEPS := build/python-deps.stamp
 CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
@@ -53,9 +53,9 @@ layout-plot: build/gds/hulrc_core.gds
 cosim: $(COSIM)
 
 # vlnggen names the library after the first Verilog file
-$(COSIM): rtl/hulrc_dsm_cosim.v rtl/hulrc_dsm.sv
+$(COSIM): rtl/hulrc_logic_cosim.v rtl/hulrc_logic.sv rtl/hulrc_dsm.sv
 	@rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen ../../rtl/hulrc_dsm_cosim.v ../../rtl/hulrc_dsm.sv > vlnggen.log 2>&1
+	cd build/cosim && ngspice vlnggen ../../rtl/hulrc_logic_cosim.v ../../rtl/hulrc_logic.sv ../../rtl/hulrc_dsm.sv > vlnggen.log 2>&1
 	@test -s $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
 # Python packages, installed once on a machine that lacks them. A Python that

@@ -20,14 +20,14 @@ CONDITIONS = [(1.08, 27.0), (1.2, 27.0), (1.32, 27.0), (1.2, -40.0), (1.2, 85.0)
 DECK = """* hulrc switched capacitor, R_REF and OTA at a fixed clock
 {includes}
 .param vdd={vdd}
-.model hulrc_dsm_cosim d_cosim simulation="{cosim}" delay=10p
+.model hulrc_logic_cosim d_cosim simulation="{cosim}" delay=10p
 .model hulrc_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
 .model hulrc_dac dac_bridge out_low=0 out_high={{vdd}} t_rise=200p t_fall=200p
 vdd vdd 0 {vdd}
 vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
 vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p {high} {period})
 xclock clk clk_source vdd 0 sg13g2_buf_4
-xdiv vdd 0 clk rst_n clk_sc {chop_nodes} hulrc_div4
+xdiv vdd 0 clk rst_n chop_count clk_sc {chop_nodes} hulrc_div4
 xphases vdd 0 clk_sc phi1 phi1_b phi2 phi2_b hulrc_nonoverlap
 xbias vdd 0 pbias nsink pcas fref hulrc_ota_bias
 xcore vdd 0 phi1 phi1_b phi2 phi2_b chop chop_b pbias nsink pcas fref v_ref v_f v_c hulrc_core
@@ -37,12 +37,13 @@ xvref vdd 0 v_ref hulrc_vref
 xwire v_f 0 cparasitic c={{wire_vf}}
 {held}
 
-* R2 from the modulator at the grid code, in step with clk_sc as in the loop
+* R2 from the modulator at the grid code, and the chop count, in step with clk_sc as in the loop
 {trim_pins}
 adigital [{trim_nodes} rst_n clk_sc] [{digital_nodes} d_rst_n d_clk] hulrc_adc
-adsm [{digital_nodes} d_rst_n d_clk] [d_pdm] hulrc_dsm_cosim
-aanalog [d_pdm] [pdm] hulrc_dac
+adsm [{digital_nodes} d_rst_n d_clk] [d_chop_count d_pdm] hulrc_logic_cosim
+aanalog [d_pdm d_chop_count] [pdm count_out] hulrc_dac
 xpdm r2_in pdm vdd 0 sg13g2_buf_1
+xcount chop_count count_out vdd 0 sg13g2_buf_1
 xwire_r2 r2_in 0 cparasitic c={{wire_logic}}
 {initial}
 * the loop deck's solver and step

@@ -24,7 +24,9 @@ Xclkbuf clk clk_raw vdd_drive 0 sg13g2_buf_1
 Vrst rst_raw 0 pwl(0 0 60n 0 61n {vdd})
 Xrstbuf rst_n rst_raw vdd_drive 0 sg13g2_buf_1
 
-Xdiv vdd 0 clk rst_n clk_sc chop chop_b hulrc_div4
+* chop_count, from the synthesised logic in the loop, is held low: this bench
+* reads the divider and the phases
+Xdiv vdd 0 clk rst_n 0 clk_sc chop chop_b hulrc_div4
 Xphases vdd 0 clk_sc phi1 phi1_b phi2 phi2_b hulrc_nonoverlap
 
 * switch gate loads

@@ -7,7 +7,7 @@ import sys
 from hulrc import measure, netlist, sim, trim
 
 LEVELS = ("spice/hulrc_top.spice",)
-COSIM = sim.ROOT / "build" / "cosim" / "hulrc_dsm_cosim.so"
+COSIM = sim.ROOT / "build" / "cosim" / "hulrc_logic_cosim.so"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 AC_HZ = 100e3
 SEED_TEMPS = (27.0, 85.0)
@@ -90,7 +90,7 @@ def block_values(corner, temp=None, vdd=None, tag="blocks"):
 LOOP_DECK = """* hulrc loop from power-up
 {includes}
 .param vdd={vdd}
-.model hulrc_dsm_cosim d_cosim simulation="{cosim}" delay=10p
+.model hulrc_logic_cosim d_cosim simulation="{cosim}" delay=10p
 
 * supplies: the IP, and the clock load apart so that idd is the IP's alone
 vdd vdd 0 {supply}
@@ -143,9 +143,13 @@ def trim_pins(code):
     return "\n".join(lines)
 
 
-def run_loop(corner, code, name="loop", stop=30e-6, settle=12e-6, reference_end=28e-6,
+def run_loop(corner, code, name="loop", stop=28.1e-6, settle=12e-6, reference_end=28e-6,
              temp=None, vdd=None, initial="", start="ramp", release=1.5e-6):
-    """One loop run at a fixed code; the figures of the run."""
+    """One loop run at a fixed code; the figures of the run.
+
+    The run stops 0.1 us after the reference window ends, which is within one
+    clk_sc period, so the record holds that window's last edge and no more.
+    """
     if not COSIM.exists():
         raise sim.SimulationError(f"{COSIM} is missing: run make cosim")
     temp = corner.temp if temp is None else temp
@@ -278,7 +282,7 @@ vdd vdd 0 dc {{vdd}}
 vcontrol control 0 pwl(0 {low} 0.5u {low} {stop} {high})
 rcontrol control v_c 10k
 xvco vdd 0 v_c clk hulrc_vco
-xdiv vdd 0 clk 0 clk_sc chop chop_b hulrc_div4
+xdiv vdd 0 clk 0 0 clk_sc chop chop_b hulrc_div4
 xload load_out clk vdd 0 sg13g2_buf_4
 xwire clk 0 cparasitic c=20f
 cload load_out 0 20f
@@ -322,8 +326,13 @@ def start_nodes(corner, v_c, v_f, vdd):
     return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes)
 
 
-def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=12e-6, settle=6e-6):
+def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=10e-6, settle=5e-6):
     """A loop run that starts with v_c and v_f near their locked values.
+
+    Its locked frequency is the window ending at `stop`. In the 15 near-lock
+    runs of the clean-clone CI of commit 6a759dc (12 us each), the window
+    ending at 10 us was within 0.004% of the one ending at 12 us, and the drift
+    and supply figures moved by 0.002% at most.
 
     It starts from the operating point, so the bias and the gain boosters are
     settled at t = 0. From a supply step they took 3 us to settle at slow,
