@@ -230,9 +230,9 @@ covers it.
        inner delay and on where the window falls, much as the error does.
      - serious
      - The error is a charge per swap, so the chopper swaps once every eight
-       clk_sc periods, one whole chop period in every 16-clock window. Three
-       more flops in hulrc_div4 count clk_sc down, and the chop flop still
-       moves mid-phase on the first divider stage.
+       clk_sc periods, one whole chop period in every 16-clock window. A
+       4-bit count of clk_sc in the logic gives the chop bit, and the chop
+       flop in hulrc_div4 still moves it mid-phase on the first divider stage.
      - ``charge`` bench (``chop_ripple_pct_*``, ``chop_ripple_supply_pct``);
        ``supply`` row at every corner
    * - 27

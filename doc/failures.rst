@@ -275,6 +275,32 @@ Chopper kick
    extracted core: -0.010% (typ), +0.003% (slow) and -0.035% (fast), from the
    CI run of commit 38bbf5c with 16 us near-lock runs.
 
+Chopper kick over temperature
+   On the design with the slower chopper and the R2 dummies the kick reads
+   0.2457, 0.2656 and 0.2778% at -40, 27 and 85 C (typ, 1.2 V, code 2560),
+   so it changes by 0.032% against the 0.02% budget (``make charge``, commit
+   6a759dc). We took one term away at a time on scratch copies of the bench
+   (commit 572f679, typ, 1.2 V, -40 and 85 C). The change read 0.031% with
+   ideal switches in place of the input chopper's four NMOS, 0.031% with
+   the chop edges from ideal sources at the same instants, and 0.032% with
+   ideal fold and mirror choppers, so neither the switches' channel charge
+   nor the chop flop's delay carries it. With V_REF from an ideal source the
+   kick fell to 0.106 and 0.122% and its change to 0.016%.
+
+   The swap lands where v_f sits about 32 mV above V_REF, since it always
+   falls on the same cycle of the bitstream pattern. Each swap then moves
+   about 13 fC onto v_f and 14 fC onto V_REF through the pair's gates, and
+   the divider's 37.5 kOhm holds V_REF's share for microseconds. The charge
+   per millivolt grows about 13% from -40 to 85 C, which is the pair's
+   effective input capacitance, while v_f - V_REF at the swap moves only 2%.
+   With the swap moved by ideal edges to 110 ns after clk_sc rises, where
+   v_f crosses V_REF at this code, the kick fell to -0.007 and +0.014% and
+   its change to 0.021%, and with an ideal V_REF as well to 0.006%. The fix
+   is therefore a swap instant near the crossing, or a V_REF that holds its
+   charge, and neither is drawn yet. The crossing depends on the cycle of
+   the pattern that the swap meets, so it must be checked at every grid
+   code. No fix has been tried, and the item stays listed.
+
 OTA
 ---
 
@@ -490,4 +516,27 @@ CI time with the extracted core
    the near_lock bench), so the slower chopper's flops and the R2 dummies
    cost about 15%. We guess that the rest comes from the machine and from
    about twelve runs sharing its eight cores, which no run has shown yet.
-   The CI time is listed.
+
+   ngspice's own accounting of a 6 us near-lock run at typ (commit 6a759dc,
+   ``rusage all``, scratch copy of the CI's drift deck) gave 375 s of CPU,
+   330 s of it loading the devices, for 49,900 time points and 178,800
+   Newton iterations. The loop holds about 420 MOS, and 318 of them are the
+   kit's logic cells, 136 in the four flops that counted clk_sc for the
+   chopper. With those four flops replaced in the scratch copy by digital
+   ones, the same run took 276 s and locked within 0.0001%. Raising reltol
+   to 3e-4 or 1e-3 is no way out, since both runs stopped on a time step
+   too small within 2.5 us. The count now lives in the synthesised logic
+   beside the modulator (rtl/hulrc_logic.sv), as a 4-bit counter whose top
+   bit the chop flop retimes as before. With it the 6 us run took 265 s,
+   the swaps fell 62 to 64 ns after clk_sc rose, every eighth period, and
+   the frequency moved by 0.0003%.
+
+   The loop and startup runs now stop at 28.1 us, just after the window
+   that ends at 28 us, and the near-lock runs at 10 us. In the 15 near-lock
+   runs of the CI of commit 6a759dc, the window ending at 10 us was within
+   0.004% of the one ending at 12 us, and the drift and supply figures moved
+   by 0.002% at most. The loop bench at typ, run alone on the machine, then
+   took 1330 s of CPU (3251 s inside the CI of commit 6a759dc, with about
+   twelve runs sharing the cores), locked at -0.0281% against -0.028% and
+   settled in 5.613 us as before (``signoff sim signoff/hulrc.toml loop
+   --corner typ``, commit 572f679).

@@ -14,8 +14,8 @@ switch matrix. After one trim at 27 C the clock is meant to hold ±0.5% from
        | buffer   |     |     +-------+    |     +------------+        |
        +----------+     +--> clk_out       v 4 MHz                     v
                               trim[11:0] ->+-------------+  r2_in  +----------------+
-                                           | delta-sigma |-------->| R_REF          |
-                                           | (d_cosim)   |         | R1, R2 (PDM),  |
+                                           | delta-sigma,|-------->| R_REF          |
+                                           | chop count  |         | R1, R2 (PDM),  |
                                            +-------------+         | R3 to vss      |
    vdd --[ switched capacitor, 2 x C_S ]--+-- v_f ----------------+----------------+
                                           |
@@ -146,7 +146,7 @@ built yet, are listed in `signoff/pending`, which CI prints.
 | cell | source | contents |
 |---|---|---|
 | hulrc_vco | xschem/hulrc_vco.sch | five-stage current-starved ring with an rppd-defined V-to-I, level-restoring buffer |
-| hulrc_div4 | spice/hulrc_div4.spice | ripple divider of two sg13g2_dfrbp_1, and the chopper clock from five more (clk_sc counted down by 16, then retimed mid-phase), reset by rst_n |
+| hulrc_div4 | spice/hulrc_div4.spice | ripple divider of two sg13g2_dfrbp_1, and the chop flop that retimes the logic's chop count mid-phase, reset by rst_n |
 | hulrc_nonoverlap | spice/hulrc_nonoverlap.spice | dump phases from a NOR latch on a delayed clock, charge phases gated inside them |
 | hulrc_sc | xschem/hulrc_sc.sch | two C_S of 0.75 pF (cap_cmim), their switches, C_F of 5.2 pF |
 | hulrc_rref | xschem/hulrc_rref.sch | R1, R2 and R3 strips, each shunted by its own switch, half-width dummies beside R2's switches, and the select inverters |
@@ -154,12 +154,15 @@ built yet, are listed in `signoff/pending`, which CI prints.
 | hulrc_ota | xschem/hulrc_ota.sch | folded cascode chopped at its input, fold nodes and PMOS mirror, degenerated PMOS pair, gain-boosted cascodes, C_int of 10.3 pF |
 | hulrc_ota_bias | xschem/hulrc_ota_bias.sch | constant-gm bias with start-up, and the nsink, pcas and fref branches for hulrc_ota, fref held by 0.7 pF |
 | hulrc_dsm | rtl/hulrc_dsm.sv | 12-bit first-order delta-sigma modulator |
+| hulrc_logic | rtl/hulrc_logic.sv | the logic clocked by clk_sc: hulrc_dsm and the 4-bit chop count |
 | hulrc_core | spice/hulrc_core.spice, layout/hulrc_core.tcl | hulrc_ota and hulrc_sc, drawn and extracted |
 | hulrc_top | spice/hulrc_top.spice | the loop, with cparasitic wire loads on the nets between blocks |
 
 The leaf schematics are drawn in xschem and are the sources of those cells.
-`make netlist` writes their netlists to `build/netlist`. The modulator runs in
-ngspice through d_cosim with a library that Verilator builds (`make cosim`).
+`make netlist` writes their netlists to `build/netlist`. The logic (the
+modulator and the chop count) runs in ngspice through d_cosim with a library
+that Verilator builds (`make cosim`), and each of its outputs drives its load
+through a kit buffer.
 
 hulrc_core is drawn by `layout/hulrc_core.tcl`, which places the kit's Magic
 device generators and draws every wire (`make layout`, into
@@ -216,8 +219,9 @@ the raw OTA offset was 0.62 mV sigma merged and 0.75 mV on Magic's netlist.
 ## Chopper
 
 The OTA is chopped once every eight clk_sc periods, so a chop period is 16
-clk_sc periods long and every 16-clock window holds exactly one. Three ripple
-flops in hulrc_div4 count clk_sc down, and the chop flop moves the count to
+clk_sc periods long and every 16-clock window holds exactly one. A 4-bit
+count of clk_sc in the logic (rtl/hulrc_logic.sv) gives the chop bit, and the
+chop flop in hulrc_div4 moves it to
 the next rising edge of the first divider stage, which falls in the middle
 of an SC phase, where v_f sits near V_REF, and can never change order with
 the phases. The input chopper swaps the pair's gates, the fold chopper swaps
