@@ -540,3 +540,6 @@ CI time with the extracted core
    twelve runs sharing the cores), locked at -0.0281% against -0.028% and
    settled in 5.613 us as before (``signoff sim signoff/hulrc.toml loop
    --corner typ``, commit 572f679).
+   The clean-clone ``.ci/run`` of commit 755bbb8 then took 3061 s on 8 cores
+   and about 22,400 s of CPU, with every row within 0.01% of the run of
+   commit 6a759dc.

@@ -36,7 +36,7 @@ same supply.
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap
 wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
-Every figure below is from one `.ci/run` on a clean clone of commit 6a759dc
+Every figure below is from one `.ci/run` on a clean clone of commit 755bbb8
 with an empty HOME. The loop benches (loop, startup, drift, supply), the OTA
 decks and the loop-gain bench simulate the drawn core from its extraction
 (capacitance, fingers merged) with every other block from its schematic,
@@ -47,20 +47,20 @@ at each corner's process.
 | row | limit | typ | slow | fast | netlist |
 |---|---|---|---|---|---|
 | function: locked frequency against 16 MHz, grid code (%) | ±3 | -0.028 | -1.842 | -1.780 | extracted |
-| lock: worst window from 12 us against the one ending at 28 us (%) | 0.1 | 0.00075 | 0.01055 | 0.00466 | extracted |
-| startup: the same with v_c starting at vdd (%) | 0.1 | 0.00624 | 0.01428 | 0.00051 | extracted |
-| drift: -40 C and 85 C against 27 C, fixed code (%) | ±0.5 | -0.233 (85 C) | -0.277 (-40 C) | -0.184 (85 C) | extracted |
-| drift at -40 C and at 85 C (%) | | -0.105, -0.233 | -0.277, -0.161 | -0.151, -0.184 | extracted |
-| supply: 1.32 V against 1.08 V, 27 C (%) | ±0.1 | -0.0049 | +0.0603 | -0.0720 | extracted |
+| lock: worst window from 12 us against the one ending at 28 us (%) | 0.1 | 0.00073 | 0.01052 | 0.00472 | extracted |
+| startup: the same with v_c starting at vdd (%) | 0.1 | 0.00577 | 0.01415 | 0.00062 | extracted |
+| drift: -40 C and 85 C against 27 C, fixed code (%) | ±0.5 | -0.236 (85 C) | -0.278 (-40 C) | -0.181 (85 C) | extracted |
+| drift at -40 C and at 85 C (%) | | -0.104, -0.236 | -0.278, -0.160 | -0.154, -0.181 | extracted |
+| supply: 1.32 V against 1.08 V, 27 C (%) | ±0.1 | -0.0050 | +0.0594 | -0.0728 | extracted |
 | ota_noise: 10 Hz to 100 kHz, input-referred (uVrms) | 30 | 22.39 | 20.25 | 23.75 | extracted |
 | ota_noise_slow_hot: slow at 85 C (uVrms) | 30 | | 27.80 | | extracted |
 | freq_noise: estimate from the OTA's .noise (ppm) | reported | 99.4 | 99.9 | 95.9 | extracted |
 | ota_offset: sigma of 30 seeds, raw (mV) | 2 | 0.555 | | | extracted |
 | ota_residual: mean ± 3 sigma of 30 seeds, chopped (mV) | ±0.2 | -0.144 to +0.163 | | | extracted |
 | chop_running_offset (mV) | ±0.2 | +0.009 | -0.055 | +0.058 | extracted |
-| supply_current at 1.2 V (uA) | 100 | 46.5 | | | extracted |
-| charge_start_margin (ns) | 0.3 min | 0.514 | 0.718 | 0.415 | schematic |
-| charge_end_margin (ns) | 0.5 min | 1.594 | 2.063 | 1.352 | schematic |
+| supply_current at 1.2 V, logic excluded (uA) | 100 | 46.2 | | | extracted |
+| charge_start_margin (ns) | 0.3 min | 0.514 | 0.718 | 0.416 | schematic |
+| charge_end_margin (ns) | 0.5 min | 1.590 | 2.060 | 1.350 | schematic |
 | booster1_phase_margin, booster on MC1 (deg) | 60 min | 64.16 | 65.34 | 65.18 | extracted |
 | booster1_gain_margin (dB) | 10 min | 26.48 | 24.01 | 27.33 | extracted |
 | booster2_phase_margin, booster on MC2 (deg) | 60 min | 65.10 | 65.04 | 66.31 | extracted |
@@ -73,15 +73,15 @@ at each corner's process.
 | bias_startup_fast, from 5 us after a 1 us ramp (%) | 20 max | 0.74 | 11.9 | 4.15 | schematic |
 | trimmed and grid code | | 2535, 2560 | 1161, 1280 | 3805, 3840 | |
 | law's spare at code 0 and code 4095 (%) | | 38.3, 22.1 | 14.9, 35.2 | 69.8, 4.5 | |
-| locked frequency from power-up (MHz) | | 15.9955 | 15.7053 | 15.7152 | extracted |
+| locked frequency from power-up (MHz) | | 15.9955 | 15.7052 | 15.7152 | extracted |
 | time to stay within 0.1%, from power-up (us) | | 5.61 | 8.34 | 5.68 | extracted |
 | time to stay within 0.1%, from v_c at vdd (us) | | 5.99 | 8.44 | 6.86 | extracted |
-| clk_out periods after 12 us, rms and extremes against their mean (%) | | 6.20, -10.3 to +10.8 | 3.31, -8.8 to +4.9 | 11.07, -25.0 to +19.6 | extracted |
+| clk_out periods after 12 us, rms and extremes against their mean (%) | | 6.18, -10.2 to +10.8 | 3.29, -8.8 to +4.9 | 11.62, -24.8 to +20.0 | extracted |
 | shortest clk_out period after 12 us (ns) | | 56.11 | 58.11 | 47.87 | extracted |
 | lowest v_f after 12 us (V) | | 0.194 | 0.193 | 0.180 | extracted |
 | booster crossover, MC1 and MC2 (MHz) | | 0.88, 0.93 | 1.08, 1.17 | 0.72, 0.75 | extracted |
 | bias cell time to 90%, 100 us and 1 us ramps (us) | | 79.2, 0.57 | 73.6, 0.66 | 76.1, 0.56 | schematic |
-| CPU time of the 30 us loop run (s) | | 3251 | 3128 | 3266 | |
+| CPU time of the 28.1 us loop run (s) | | 1472 | 1453 | 1507 | |
 
 The settle times count from the supply ramp (loop) and from the supply step
 with rst_n released at 1.5 us (startup). The drift row is the larger of the
@@ -93,8 +93,9 @@ beside R2 took back the switches' channel charge (Design failures, supply
 row at slow after the slower chopper).
 
 The cold end at slow splits as follows, from the block runs that the drift
-bench makes at each temperature and the per-period law at code 1280 (same
-CI run). R_REF alone moves the law by -0.223% from 27 to -40 C and the other
+bench makes at each temperature and the per-period law at code 1280 (CI run
+of commit 6a759dc, whose drift figures differ from the table's by 0.003% at
+most). R_REF alone moves the law by -0.223% from 27 to -40 C and the other
 blocks (C_S, C_F, V_REF) by +0.021%, so the law gives -0.202% and the loop
 runs 0.075% below it. On the fixed-clock bench the chopper term at slow
 falls from 0.208% to 0.167% between 27 and -40 C (commit d843dd5, before
@@ -102,19 +103,15 @@ the R2 dummies), which is about half of that remainder. At typ the hot end
 splits into -0.148% of R_REF, -0.009% of the other blocks and -0.076% of the
 loop beyond the law.
 
-The whole `.ci/run` took 6626 s of wall time on 8 cores and about 48,300 s of
-CPU (805 minutes user, 2.6 minutes system), against the 60-minute limit of the
-CI and the specification's 30-minute aim. The 30 us loop and startup runs and
-the 12 us near-lock runs took 40,150 s of it (83%).
-The same near-lock bench, stopped at 6 us and run alone on the same
-machine after CI (`signoff sim benches/diagnostics.toml near_lock --corner
-typ` on scratch copies), took 433 s of CPU on commit 03a533f and 496 s on
-this design, so the design costs about 15% more per run. Inside CI the 12 us
-runs of this commit took 1110 to 1440 s with about twelve runs sharing the
-eight cores, while the CI run of commit 03a533f needed 550 to 650 s for
-them on the machine of that time. We guess that the rest of the rise is the
-machine and the sharing of its cores, which no run has shown yet. CI misses its time limit on this machine, and the
-item is listed in `signoff/pending`.
+The whole `.ci/run` took 3061 s of wall time on 8 cores and about 22,400 s
+of CPU (372 minutes user, 1.2 minutes system), against the 60-minute limit
+of the CI and the specification's 30-minute aim. The 28.1 us loop and
+startup runs and the 10 us near-lock runs took 18,440 s of it (82%), and a
+near-lock run took 500 to 660 s. The CI run of commit 6a759dc had taken
+6626 s and 48,300 s of CPU on the same machine. Two changes made the
+difference (Design failures, CI time with the extracted core). The chop
+count's four flops, 136 of the loop's 420 MOS, moved into the synthesised
+logic, and the runs stop just after the window that they read.
 
 The drawn core on its own (`signoff run signoff/hulrc_core.toml`, same CI
 run, extracted): zero DRC errors, LVS match, 64275 um2, 2573 fF of wiring,
@@ -269,6 +266,13 @@ chop_ripple_temp_pct 0.122, and a kick_supply_pct of -0.003 and
 kick_temp_pct of 0.032 (`make charge CORNER=typ`, 8448 s of CPU). The slow
 and fast corners were not run on that commit. A swap moved 31 ns earlier in the phase, tried on a scratch copy
 with the dummies, gave 0.302, 0.359 and 0.395% at -40, 27 and 85 C at typ.
+
+The kick's change over temperature is listed too. Runs with one term taken
+away at a time show that it is the charge each swap moves through the
+pair's gates while v_f sits about 32 mV above V_REF, which the V_REF
+divider holds for microseconds, and not the switches or the chop flop
+(Design failures, chopper kick over temperature). A swap near the instant
+where v_f crosses V_REF is the fix to try next.
 
 The raw offset now shows in single periods as a slow square wave. A
 near-lock loop run at typ with mismatch on every device, at the seed whose
