@@ -289,10 +289,11 @@ Chopper kick over temperature
 
    The swap lands where v_f sits about 32 mV above V_REF, since it always
    falls on the same cycle of the bitstream pattern. Each swap then moves
-   about 13 fC onto v_f and 14 fC onto V_REF through the pair's gates, and
-   the divider's 37.5 kOhm holds V_REF's share for microseconds. The charge
-   per millivolt grows about 13% from -40 to 85 C, which is the pair's
-   effective input capacitance, while v_f - V_REF at the swap moves only 2%.
+   about 13 fC onto v_f and 14 fC onto V_REF (from the waveforms of the
+   baseline run), and V_REF's share drains only through the divider's
+   37.5 kOhm. The charge per millivolt of v_f - V_REF grows about 13% from
+   -40 to 85 C, while v_f - V_REF at the swap moves only 2%. We guess that
+   this is the pair's input capacitance, which no run has isolated yet.
    With the swap moved by ideal edges to 110 ns after clk_sc rises, where
    v_f crosses V_REF at this code, the kick fell to -0.007 and +0.014% and
    its change to 0.021%, and with an ideal V_REF as well to 0.006%. The fix
@@ -520,10 +521,11 @@ CI time with the extracted core
    ngspice's own accounting of a 6 us near-lock run at typ (commit 6a759dc,
    ``rusage all``, scratch copy of the CI's drift deck) gave 375 s of CPU,
    330 s of it loading the devices, for 49,900 time points and 178,800
-   Newton iterations. The loop holds about 420 MOS, and 318 of them are the
-   kit's logic cells, 136 in the four flops that counted clk_sc for the
-   chopper. With those four flops replaced in the scratch copy by digital
-   ones, the same run took 276 s and locked within 0.0001%. Raising reltol
+   Newton iterations. The loop holds 421 MOS, and 318 of them are in the
+   divider and the non-overlap logic, 136 in the four flops that counted
+   clk_sc for the chopper. With those four flops replaced in the scratch
+   copy by digital ones, the same run took 276 s and its last window's
+   frequency matched within 0.0001%. Raising reltol
    to 3e-4 or 1e-3 is no way out, since both runs stopped on a time step
    too small within 2.5 us. The count now lives in the synthesised logic
    beside the modulator (rtl/hulrc_logic.sv), as a 4-bit counter whose top
@@ -541,5 +543,5 @@ CI time with the extracted core
    settled in 5.613 us as before (``signoff sim signoff/hulrc.toml loop
    --corner typ``, commit 572f679).
    The clean-clone ``.ci/run`` of commit 755bbb8 then took 3061 s on 8 cores
-   and about 22,400 s of CPU, with every row within 0.01% of the run of
-   commit 6a759dc.
+   and about 22,400 s of CPU, and every row in percent moved by 0.01% or
+   less from the run of commit 6a759dc.

@@ -147,8 +147,8 @@ def run_loop(corner, code, name="loop", stop=28.1e-6, settle=12e-6, reference_en
              temp=None, vdd=None, initial="", start="ramp", release=1.5e-6):
     """One loop run at a fixed code; the figures of the run.
 
-    The run stops 0.1 us after the reference window ends, which is within one
-    clk_sc period, so the record holds that window's last edge and no more.
+    The run stops 0.1 us after the reference window ends, less than one
+    clk_sc period, so the record holds that window's last edge.
     """
     if not COSIM.exists():
         raise sim.SimulationError(f"{COSIM} is missing: run make cosim")

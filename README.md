@@ -104,13 +104,14 @@ splits into -0.148% of R_REF, -0.009% of the other blocks and -0.076% of the
 loop beyond the law.
 
 The whole `.ci/run` took 3061 s of wall time on 8 cores and about 22,400 s
-of CPU (372 minutes user, 1.2 minutes system), against the 60-minute limit
-of the CI and the specification's 30-minute aim. The 28.1 us loop and
+of CPU (372 minutes user, 1.2 minutes system). That is within the
+60-minute limit of the CI but over the specification's 30-minute aim, which
+is listed in `signoff/pending`. The 28.1 us loop and
 startup runs and the 10 us near-lock runs took 18,440 s of it (82%), and a
 near-lock run took 500 to 660 s. The CI run of commit 6a759dc had taken
 6626 s and 48,300 s of CPU on the same machine. Two changes made the
 difference (Design failures, CI time with the extracted core). The chop
-count's four flops, 136 of the loop's 420 MOS, moved into the synthesised
+count's four flops, 136 of the loop's 421 MOS, moved into the synthesised
 logic, and the runs stop just after the window that they read.
 
 The drawn core on its own (`signoff run signoff/hulrc_core.toml`, same CI
@@ -268,10 +269,10 @@ and fast corners were not run on that commit. A swap moved 31 ns earlier in the 
 with the dummies, gave 0.302, 0.359 and 0.395% at -40, 27 and 85 C at typ.
 
 The kick's change over temperature is listed too. Runs with one term taken
-away at a time show that it is the charge each swap moves through the
-pair's gates while v_f sits about 32 mV above V_REF, which the V_REF
-divider holds for microseconds, and not the switches or the chop flop
-(Design failures, chopper kick over temperature). A swap near the instant
+away at a time show that it is not the switches, the chop flop or the fold
+and mirror choppers. It follows the charge that each swap moves between
+v_f, V_REF and the pair's gates while v_f sits about 32 mV above V_REF, and
+an ideal V_REF halved it (Design failures, chopper kick over temperature). A swap near the instant
 where v_f crosses V_REF is the fix to try next.
 
 The raw offset now shows in single periods as a slow square wave. A
