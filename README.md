@@ -148,7 +148,7 @@ built yet, are listed in `signoff/pending`, which CI prints.
 | hulrc_nonoverlap | spice/hulrc_nonoverlap.spice | dump phases from a NOR latch on a delayed clock, charge phases gated inside them |
 | hulrc_sc | xschem/hulrc_sc.sch | two C_S of 0.75 pF (cap_cmim), their switches, C_F of 5.2 pF |
 | hulrc_rref | xschem/hulrc_rref.sch | R1, R2 and R3 strips, each shunted by its own switch, half-width dummies beside R2's switches, and the select inverters |
-| hulrc_vref | xschem/hulrc_vref.sch | four matched rppd units and dummies, V_REF = VDD/4 |
+| hulrc_vref | xschem/hulrc_vref.sch | four matched rppd units of four parallel strips, and dummies; V_REF = VDD/4 from 9.4 kOhm |
 | hulrc_ota | xschem/hulrc_ota.sch | folded cascode chopped at its input, fold nodes and PMOS mirror, degenerated PMOS pair, gain-boosted cascodes, C_int of 10.3 pF |
 | hulrc_ota_bias | xschem/hulrc_ota_bias.sch | constant-gm bias with start-up, and the nsink, pcas and fref branches for hulrc_ota, fref held by 0.7 pF |
 | hulrc_dsm | rtl/hulrc_dsm.sv | 12-bit first-order delta-sigma modulator |
