@@ -146,10 +146,6 @@ covers it.
        near V_REF. With 1 um input switches the kick was still 0.44% of
        frequency (ff, 1.08 V) and changed by -0.057% from 1.08 to 1.32 V.
        4 um switches and a doubled C_F bring the change to -0.007% (ff).
-       The swap later moved to the falling clk edge 94 ns into the 125 ns
-       phase, nearer v_f's crossing of V_REF, and the V_REF divider became
-       four strips wide (9.4 kOhm at v_ref), which cut the kick's change
-       from -40 to 85 C at typ from 0.033% to 0.013%.
      - ``charge`` bench prints ``kick_pct`` per supply and temperature
    * - 15
      - Input and fold choppers leave the PMOS mirror unchopped, and its
@@ -236,7 +232,7 @@ covers it.
      - The error is a charge per swap, so the chopper swaps once every eight
        clk_sc periods, one whole chop period in every 16-clock window. A
        4-bit count of clk_sc in the logic gives the chop bit, and the chop
-       flops in hulrc_div4 move it to the falling clk edge 94 ns into the phase.
+       flop in hulrc_div4 still moves it mid-phase on the first divider stage.
      - ``charge`` bench (``chop_ripple_pct_*``, ``chop_ripple_supply_pct``);
        ``supply`` row at every corner
    * - 27

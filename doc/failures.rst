@@ -195,23 +195,17 @@ Chopper term over temperature
    125 ns phase (an inverter on clk, scratch copy with the R2 dummies of
    the next entry, typ, 1.2 V). The term rose to 0.302, 0.359 and 0.395% at
    -40, 27 and 85 C, and its change fell only to 0.092%. The earlier swap
-   added 0.041% at -40 C and 0.021% at 85 C, and we guessed that a later
-   one would widen the change. That was the third recorded attempt.
+   added 0.041% at -40 C and 0.021% at 85 C, so a later one would widen
+   the change, and the swap stays mid-phase. That is the third recorded
+   attempt.
 
    The fourth came with the kick's fix (Chopper kick over temperature), and
-   the guess was wrong. The swap 94 ns into the phase cut the term to
+   showed that guess wrong. The swap 94 ns into the phase cut the term to
    0.137, 0.187 and 0.241% at -40, 27 and 85 C, a change of 0.104% (typ,
-   1.2 V, scratch copy of commit b080140 with only the retiming), and with
-   the wider V_REF divider as well to 0.121, 0.171 and 0.220%, a change of
-   0.099%. The wider divider alone gave a change of 0.130%. The later swap
-   nearly halves the term but hardly its growth with temperature.
-
-   On commit 42b312a with both changes the term changes from -40 to 85 C by
-   0.099% at typ, 0.039% at slow and 0.011% at fast (``make charge
-   CORNER=...``), so typ still misses and the item stays listed. Its change
-   from 1.08 to 1.32 V is -0.009% at typ and +0.017% at fast, but +0.025%
-   at slow (+0.017% on commit d843dd5), over the 0.02% budget. No run has traced that
-   yet, and it is listed beside the other.
+   scratch copy of commit b080140 with only the retiming). With the wider
+   V_REF divider as well, commit 42b312a gave a change of 0.099% at typ,
+   0.039% at slow and 0.011% at fast (``make charge CORNER=...``), so typ
+   still missed, and that design did not land. The item stays listed.
 
 Supply row at slow after the slower chopper
    With the eight-period chopper the supply row reads +0.116% at slow, where
@@ -312,26 +306,36 @@ Chopper kick over temperature
    v_f crosses V_REF at this code, the kick fell to -0.007 and +0.014% and
    its change to 0.021%, and with an ideal V_REF as well to 0.006%. The fix
    is therefore a swap instant near the crossing, or a V_REF that holds its
-   charge.
+   charge, and neither is drawn yet. The crossing depends on the cycle of
+   the pattern that the swap meets, so it must be checked at every grid
+   code.
 
    Both were tried on scratch copies of commit b080140, with the bench cut
-   to its three temperatures at 1.2 V (typ, code 2560). A second chop flop,
-   clocked by the falling edge of clk 94 ns into the 125 ns phase (the clk
-   edge nearest the crossing that stays clear of the next phase), gave a
-   kick of 0.081, 0.098 and 0.108% at -40, 27 and 85 C, a change of 0.028%.
-   A capacitor on V_REF cannot help, because the mean shift is the net
-   charge per chop period times the divider's resistance, whatever holds it
-   in between. The divider made four strips wide (each resistor m=4, 9.4
-   kOhm at v_ref, 24 uA) gave 0.141, 0.154 and 0.163%, a change of 0.022%.
-   With both the kick read 0.034, 0.041 and 0.047%, a change of 0.013%, and
-   both are drawn (commit 42b312a). The supply current rises by 18 uA, to
-   64.6 uA at typ (``make loop`` on the extracted core, a scratch copy with
-   both changes).
+   to its three temperatures at 1.2 V (typ, code 2560). A second chop flop
+   on the falling edge of clk, 94 ns into the 125 ns phase (the clk edge
+   nearest the crossing that stays clear of the next phase), gave a kick of
+   0.081, 0.098 and 0.108% at -40, 27 and 85 C, a change of 0.028%. A
+   capacitor on V_REF cannot help, since the mean shift is the net charge
+   per chop period times the divider's resistance. The divider made four
+   strips wide (each resistor m=4, 9.4 kOhm at v_ref, 24 uA) gave 0.141,
+   0.154 and 0.163%, a change of 0.022%. With both the kick read 0.034,
+   0.041 and 0.047%, a change of 0.013%. Both were drawn in commit 42b312a
+   (branch chop-retime), where ``make charge`` at each corner gave a kick
+   change of 0.0129, 0.0039 and 0.0022% over temperature and -0.0039,
+   -0.0026 and -0.0007% over supply at typ, slow and fast, all within
+   budget. The chopper term's change over temperature fell to 0.099, 0.039
+   and 0.011%, but its change with supply at slow rose to +0.025%.
 
-   On that commit the kick changes by 0.0129, 0.0039 and 0.0022% from -40
-   to 85 C and by -0.0039, -0.0026 and -0.0007% from 1.08 to 1.32 V at typ,
-   slow and fast (``make charge CORNER=...``, grid codes 2560, 1280 and
-   3840), all within the 0.02% budget.
+   That design was backed out before it landed, because its loop runs took
+   far longer. In the clean-clone CI of commit e1651fa the 28.1 us loop and
+   startup runs had used about 2750 s of CPU each at 23.9 us, against about
+   1500 s for the whole run before, and the CI was past 65 minutes with
+   near-lock runs still to come. A loop run on a scratch copy with both
+   changes (``make loop CORNER=typ``) had used 2822 s beside other runs. We
+   guess that the flop and inverter clocked by clk, which switch at every
+   clk edge, set the cost, but no run has split it from the divider change.
+   A retiming that costs less simulation time is the next thing to try.
+   One attempt is recorded, and the item stays listed.
 
 OTA
 ---

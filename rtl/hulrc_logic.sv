@@ -1,7 +1,7 @@
 // The logic clocked by clk_sc: the R2 trim modulator and the chopper's count.
-// The count's top bit toggles every eight clocks, and the chop flops in
-// hulrc_div4 retime it to a clk edge inside the phase, so this block's
-// output delay never sets the swap instant.
+// The count's top bit toggles every eight clocks, and the chop flop in
+// hulrc_div4 retimes it mid-phase, so this block's output delay never sets
+// the swap instant.
 module hulrc_logic (
     input  logic        clk,
     input  logic        rst_n,

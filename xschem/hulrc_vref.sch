@@ -35,25 +35,25 @@ N 500 360 500 400 {}
 N 500 300 500 280 {}
 N 500 280 450 280 {}
 N 450 280 450 400 {}
-C {sg13g2_pr/rppd.sym} 330 330 0 0 {name=RD1 w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=4 value=25.1k
+C {sg13g2_pr/rppd.sym} 330 330 0 0 {name=RD1 w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=25.1k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=RA1A w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=4 value=25.1k
+C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=RA1A w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=25.1k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RBA w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=4 value=25.1k
+C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RBA w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=25.1k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 0 -180 0 0 {name=RA2A w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=4 value=25.1k
+C {sg13g2_pr/rppd.sym} 0 -180 0 0 {name=RA2A w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=25.1k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 0 20 0 0 {name=RA3A w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=4 value=25.1k
+C {sg13g2_pr/rppd.sym} 0 20 0 0 {name=RA3A w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=25.1k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 0 120 0 0 {name=RA3B w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=4 value=25.1k
+C {sg13g2_pr/rppd.sym} 0 120 0 0 {name=RA3B w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=25.1k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 0 -80 0 0 {name=RA2B w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=4 value=25.1k
+C {sg13g2_pr/rppd.sym} 0 -80 0 0 {name=RA2B w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=25.1k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 0 320 0 0 {name=RBB w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=4 value=25.1k
+C {sg13g2_pr/rppd.sym} 0 320 0 0 {name=RBB w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=25.1k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 0 -280 0 0 {name=RA1B w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=4 value=25.1k
+C {sg13g2_pr/rppd.sym} 0 -280 0 0 {name=RA1B w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=25.1k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 500 330 0 0 {name=RD2 w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=4 value=25.1k
+C {sg13g2_pr/rppd.sym} 500 330 0 0 {name=RD2 w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=25.1k
 text_size_5=0 text_size_6=0}
 C {devices/lab_wire.sym} 0 -330 0 0 {name=l1 lab=a1}
 C {devices/lab_wire.sym} 0 -230 0 0 {name=l2 lab=a2}
@@ -65,16 +65,13 @@ C {devices/iopin.sym} -260 -440 0 1 {name=p7 lab=vdd}
 C {devices/iopin.sym} -260 400 0 1 {name=p8 lab=vss}
 C {devices/opin.sym} 260 170 0 0 {name=p9 lab=v_ref}
 T {V_REF = VDD/4} -260 -580 0 0 0.4 0.4 {}
-T {four matched rppd units of 12.5 kOhm, each two halves of four parallel 25 kOhm strips} -260 -530 0 0 0.25 0.25 {}
+T {four matched rppd units of 50 kOhm, each two 25 kOhm halves in series} -260 -530 0 0 0.25 0.25 {}
 T {unit A1} 150 -338 0 0 0.25 0.25 {}
 T {unit A2} 150 -138 0 0 0.25 0.25 {}
 T {unit A3} 150 62 0 0 0.25 0.25 {}
 T {unit B} 150 262 0 0 0.25 0.25 {}
 T {three units above v_ref and one below
-every resistor m=4, four 1 x 97 um strips in parallel
-24 uA from vdd at 1.2 V
-9.4 kOhm seen at v_ref, since each chop swap
-puts charge on V_REF that drains only here
+6 uA from vdd at 1.2 V
 
 row as placed: D A1 B A2 A3 A3 A2 B A1 D
 halves of one unit sit mirrored about the centre} 330 -330 0 0 0.25 0.25 {}

@@ -144,11 +144,11 @@ built yet, are listed in `signoff/pending`, which CI prints.
 | cell | source | contents |
 |---|---|---|
 | hulrc_vco | xschem/hulrc_vco.sch | five-stage current-starved ring with an rppd-defined V-to-I, level-restoring buffer |
-| hulrc_div4 | spice/hulrc_div4.spice | ripple divider of two sg13g2_dfrbp_1, and two chop flops that retime the logic's chop count to the falling clk edge 94 ns into the phase, reset by rst_n |
+| hulrc_div4 | spice/hulrc_div4.spice | ripple divider of two sg13g2_dfrbp_1, and the chop flop that retimes the logic's chop count mid-phase, reset by rst_n |
 | hulrc_nonoverlap | spice/hulrc_nonoverlap.spice | dump phases from a NOR latch on a delayed clock, charge phases gated inside them |
 | hulrc_sc | xschem/hulrc_sc.sch | two C_S of 0.75 pF (cap_cmim), their switches, C_F of 5.2 pF |
 | hulrc_rref | xschem/hulrc_rref.sch | R1, R2 and R3 strips, each shunted by its own switch, half-width dummies beside R2's switches, and the select inverters |
-| hulrc_vref | xschem/hulrc_vref.sch | four matched rppd units of four parallel strips, and dummies; V_REF = VDD/4 from 9.4 kOhm |
+| hulrc_vref | xschem/hulrc_vref.sch | four matched rppd units and dummies, V_REF = VDD/4 |
 | hulrc_ota | xschem/hulrc_ota.sch | folded cascode chopped at its input, fold nodes and PMOS mirror, degenerated PMOS pair, gain-boosted cascodes, C_int of 10.3 pF |
 | hulrc_ota_bias | xschem/hulrc_ota_bias.sch | constant-gm bias with start-up, and the nsink, pcas and fref branches for hulrc_ota, fref held by 0.7 pF |
 | hulrc_dsm | rtl/hulrc_dsm.sv | 12-bit first-order delta-sigma modulator |
@@ -218,58 +218,64 @@ the raw OTA offset was 0.62 mV sigma merged and 0.75 mV on Magic's netlist.
 
 The OTA is chopped once every eight clk_sc periods, so a chop period is 16
 clk_sc periods long and every 16-clock window holds exactly one. A 4-bit
-count of clk_sc in the logic (rtl/hulrc_logic.sv) gives the chop bit, and
-two chop flops in hulrc_div4 move it to the falling edge of clk 94 ns into
-the 125 ns SC phase. There v_f sits near V_REF, and the next phase edge is
-31 ns away, so the swap can never change order with the phases. The input
-chopper swaps the pair's gates, the fold chopper swaps the pair and sink
-drains between the two cascodes, and the mirror chopper swaps the PMOS
-mirror's drains between its cascodes. The offset of the pair, the sinks and
-the mirror is then a square wave that the window mean cancels. What stays is
-the gain boosters' offset, which moves the fold nodes (the ``ota_residual``
-row).
+count of clk_sc in the logic (rtl/hulrc_logic.sv) gives the chop bit, and the
+chop flop in hulrc_div4 moves it to
+the next rising edge of the first divider stage, which falls in the middle
+of an SC phase, where v_f sits near V_REF, and can never change order with
+the phases. The input chopper swaps the pair's gates, the fold chopper swaps
+the pair and sink drains between the two cascodes, and the mirror chopper
+swaps the PMOS mirror's drains between its cascodes. The offset of the pair,
+the sinks and the mirror is then a square wave that the window mean cancels.
+What stays is the gain boosters' offset, which moves the fold nodes (the
+``ota_residual`` row).
 
 Each swap leaves a charge, because it turns the signal inside the OTA round
 while it is still settling and moves charge between v_f, V_REF and the
 pair's gates. Chopping once per clk_sc period made this term about 1% of
 frequency at fast and moved it with vdd, which failed the supply row there
 (Design failures, chopper met v_f's sawtooth). Swapping eight times less
-often, near v_f's crossing of V_REF, cuts it to 0.02 to 0.2%. The term is
-trimmed out with the rest, and only its changes matter. The fixed-clock
-bench `benches/charge.py` (`make charge CORNER=...`, outside CI) prints
-them. It runs the switched capacitor, R_REF, V_REF and the chopped OTA of
-the extracted core with the OTA's output held at the loop's v_c and R2
-driven by the modulator at the corner's grid code, and reads two lock points
-from each run and a 0.4% frequency step: the charge balance, where the mean
-of v_f equals V_REF, and the OTA's own lock, where its mean output current
-is zero. The term (`chop_ripple_pct`) is the second against the first, and
-the kick (`kick_pct`) is the balance with the chopper running against the
-mean of its two static states. Commit 42b312a gave (extracted core):
+often cuts it to about 0.2 to 0.3%. The term is trimmed out with the rest,
+and only its changes matter. The fixed-clock bench `benches/charge.py`
+(`make charge CORNER=...`, outside CI) prints them. It runs the switched
+capacitor, R_REF, V_REF and the chopped OTA of the extracted core with the
+OTA's output held at the loop's v_c and R2 driven by the modulator at the
+corner's grid code, and reads two lock points from each run and a 0.4%
+frequency step: the charge balance, where the mean of v_f equals V_REF, and
+the OTA's own lock, where its mean output current is zero. The term
+(`chop_ripple_pct`) is the second against the first, and the kick
+(`kick_pct`) is the balance with the chopper running against the mean of
+its two static states. Commit d843dd5 gave:
 
 | figure (%) | budget | typ (2560) | slow (1280) | fast (3840) |
 |---|---|---|---|---|
-| chop_ripple_pct at 1.08, 1.2, 1.32 V, 27 C | | 0.174, 0.171, 0.165 | 0.049, 0.065, 0.074 | 0.025, 0.035, 0.041 |
-| chop_ripple_pct at -40, 85 C, 1.2 V | | 0.121, 0.220 | 0.045, 0.084 | 0.035, 0.046 |
-| chop_ripple_supply_pct | ±0.02 | -0.009 | +0.025 (missed) | +0.017 |
-| chop_ripple_temp_pct | 0.05 | 0.099 (missed) | 0.039 | 0.011 |
-| kick_pct at 1.2 V, 27 C | | 0.041 | -0.041 | -0.058 |
-| kick_supply_pct | ±0.02 | -0.004 | -0.003 | -0.001 |
-| kick_temp_pct | 0.02 | 0.013 | 0.004 | 0.002 |
-| OTA lock, 1.08 to 1.32 V | | -0.039 | +0.008 | -0.064 |
-| charge balance, 1.08 to 1.32 V | | -0.030 | -0.017 | -0.080 |
+| chop_ripple_pct at 1.08, 1.2, 1.32 V, 27 C | | 0.327, 0.323, 0.317 | 0.195, 0.208, 0.212 | 0.184, 0.190, 0.190 |
+| chop_ripple_pct at -40, 85 C, 1.2 V | | 0.261, 0.374 | 0.167, 0.232 | 0.173, 0.221 |
+| chop_ripple_supply_pct | ±0.02 | -0.010 | +0.017 | +0.006 |
+| chop_ripple_temp_pct | 0.05 | 0.1125 (missed) | 0.065 (missed) | 0.048 |
+| kick_supply_pct | ±0.02 | -0.007 | -0.007 | -0.002 |
+| kick_temp_pct | 0.02 | 0.029 (missed) | 0.016 | 0.013 |
+| OTA lock, 1.08 to 1.32 V | | +0.012 | +0.035 | -0.023 |
+| charge balance, 1.08 to 1.32 V | | +0.022 | +0.018 | -0.030 |
 
-These are `make charge CORNER=typ`, `slow` and `fast`, about 13,000 s of
-CPU each. The term's change over temperature misses its budget at typ and
-its change with supply at slow, and both are listed in `signoff/pending`
-(Design failures, chopper term over temperature). The supply and drift rows
-of the loop hold them (Results). Before the later swap and the wider V_REF
-divider, commit 6a759dc gave at typ a term of 0.250, 0.314 and 0.372% at
--40, 27 and 85 C (chop_ripple_temp_pct 0.122) and a kick_temp_pct of 0.032.
-The kick followed the charge that each swap moved between v_f, V_REF and the
-pair's gates while v_f sat about 32 mV above V_REF, and V_REF's share
-drained through the divider's 37.5 kOhm. The swap nearer the crossing and
-the divider's 9.4 kOhm together cut its change to 0.013% (Design failures,
-chopper kick over temperature).
+The term's change over temperature misses its budget at typ and slow and is
+listed in `signoff/pending` (Design failures, chopper term over temperature).
+The drift row still holds it (Results). These figures predate the dummy
+switches beside R2 (commit 6a759dc). On that commit the bench at typ gave a
+term of 0.317, 0.314 and 0.304% at 1.08, 1.2 and 1.32 V and 0.250 and
+0.372% at -40 and 85 C, so chop_ripple_supply_pct -0.013 and
+chop_ripple_temp_pct 0.122, and a kick_supply_pct of -0.003 and
+kick_temp_pct of 0.032 (`make charge CORNER=typ`, 8448 s of CPU). The slow
+and fast corners were not run on that commit. A swap moved 31 ns earlier in the phase, tried on a scratch copy
+with the dummies, gave 0.302, 0.359 and 0.395% at -40, 27 and 85 C at typ.
+
+The kick's change over temperature is listed too. Runs with one term taken
+away at a time show that it is not the switches, the chop flop or the fold
+and mirror choppers. It follows the charge that each swap moves between
+v_f, V_REF and the pair's gates while v_f sits about 32 mV above V_REF, and
+an ideal V_REF halved it. A swap 94 ns into the phase, near v_f's crossing
+of V_REF, with a V_REF divider four strips wide met the kick's budget at
+every corner but nearly doubled the loop runs' CPU time, so it did not land
+(Design failures, chopper kick over temperature).
 
 The raw offset now shows in single periods as a slow square wave. A
 near-lock loop run at typ with mismatch on every device, at the seed whose
