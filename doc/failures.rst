@@ -306,36 +306,37 @@ Chopper kick over temperature
    v_f crosses V_REF at this code, the kick fell to -0.007 and +0.014% and
    its change to 0.021%, and with an ideal V_REF as well to 0.006%. The fix
    is therefore a swap instant near the crossing, or a V_REF that holds its
-   charge, and neither is drawn yet. The crossing depends on the cycle of
-   the pattern that the swap meets, so it must be checked at every grid
-   code.
+   charge. The crossing depends on the cycle of the pattern that the swap
+   meets, so it must be checked at every grid code.
 
    Both were tried on scratch copies of commit b080140, with the bench cut
    to its three temperatures at 1.2 V (typ, code 2560). A second chop flop
    on the falling edge of clk, 94 ns into the 125 ns phase (the clk edge
    nearest the crossing that stays clear of the next phase), gave a kick of
    0.081, 0.098 and 0.108% at -40, 27 and 85 C, a change of 0.028%. A
-   capacitor on V_REF cannot help, since the mean shift is the net charge
-   per chop period times the divider's resistance. The divider made four
-   strips wide (each resistor m=4, 9.4 kOhm at v_ref, 24 uA) gave 0.141,
-   0.154 and 0.163%, a change of 0.022%. With both the kick read 0.034,
-   0.041 and 0.047%, a change of 0.013%. Both were drawn in commit 42b312a
-   (branch chop-retime), where ``make charge`` at each corner gave a kick
-   change of 0.0129, 0.0039 and 0.0022% over temperature and -0.0039,
-   -0.0026 and -0.0007% over supply at typ, slow and fast, all within
-   budget. The chopper term's change over temperature fell to 0.099, 0.039
-   and 0.011%, but its change with supply at slow rose to +0.025%.
+   capacitor on V_REF was not tried, since the mean shift is the net charge
+   per chop period times the divider's resistance, whatever holds it in
+   between. The divider made four strips wide (each resistor m=4, 9.4 kOhm
+   at v_ref, 24 uA) gave 0.141, 0.154 and 0.163%, a change of 0.022%. With
+   both the kick read 0.034, 0.041 and 0.047%, a change of 0.013%. Both
+   were drawn in commit 42b312a (branch chop-retime), where ``make charge``
+   at each corner gave a kick change of 0.0129, 0.0039 and 0.0022% over
+   temperature and -0.0039, -0.0026 and -0.0007% over supply at typ, slow
+   and fast, all within budget. The chopper term's change over temperature
+   fell to 0.099, 0.039 and 0.011%, but its change with supply at slow rose
+   to +0.025%.
 
    That design was backed out before it landed, because its loop runs took
    far longer. In the clean-clone CI of commit e1651fa the 28.1 us loop and
-   startup runs had used about 2750 s of CPU each at 23.9 us, against about
-   1500 s for the whole run before, and the CI was past 65 minutes with
-   near-lock runs still to come. A loop run on a scratch copy with both
-   changes (``make loop CORNER=typ``) had used 2822 s beside other runs. We
-   guess that the flop and inverter clocked by clk, which switch at every
-   clk edge, set the cost, but no run has split it from the divider change.
-   A retiming that costs less simulation time is the next thing to try.
-   One attempt is recorded, and the item stays listed.
+   startup runs had used about 2750 s of CPU each, with the typ loop run at
+   23.9 us, against about 1500 s for the whole run before, and the CI was
+   past 65 minutes with near-lock runs still to come. A loop run on a
+   scratch copy with both changes (``make loop CORNER=typ``) had used 2822
+   s beside other runs. We guess that the flop and inverter clocked by clk,
+   which switch at every clk edge, set the cost, but no run has split it
+   from the divider change. A retiming that costs less simulation time is
+   the next thing to try. One attempt is recorded, and the item stays
+   listed.
 
 OTA
 ---

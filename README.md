@@ -274,7 +274,7 @@ and mirror choppers. It follows the charge that each swap moves between
 v_f, V_REF and the pair's gates while v_f sits about 32 mV above V_REF, and
 an ideal V_REF halved it. A swap 94 ns into the phase, near v_f's crossing
 of V_REF, with a V_REF divider four strips wide met the kick's budget at
-every corner but nearly doubled the loop runs' CPU time, so it did not land
+every corner but roughly doubled the loop runs' CPU time, so it did not land
 (Design failures, chopper kick over temperature).
 
 The raw offset now shows in single periods as a slow square wave. A
