@@ -326,17 +326,17 @@ Chopper kick over temperature
    fell to 0.099, 0.039 and 0.011%, but its change with supply at slow rose
    to +0.025%.
 
-   That design was backed out before it landed, because its loop runs took
-   far longer. In the clean-clone CI of commit e1651fa the 28.1 us loop and
-   startup runs had used about 2750 s of CPU each, with the typ loop run at
-   23.9 us, against about 1500 s for the whole run before, and the CI was
-   past 65 minutes with near-lock runs still to come. A loop run on a
-   scratch copy with both changes (``make loop CORNER=typ``) had used 2822
-   s beside other runs. We guess that the flop and inverter clocked by clk,
-   which switch at every clk edge, set the cost, but no run has split it
-   from the divider change. A retiming that costs less simulation time is
-   the next thing to try. One attempt is recorded, and the item stays
-   listed.
+   That design was backed out before it landed, on a wrong reading of its
+   cost. In the clean-clone CI of commit e1651fa the typ loop run had
+   reached 23.9 us after about 2750 s of CPU, which we set against the 1472
+   s of a whole loop run in the CI of commit 755bbb8, made on another day.
+   The clean-clone CI of the backed-out state, run the same evening at the
+   same load, had its typ loop run at 19.0 us after about 1900 s. So the
+   later swap costs about 15% more CPU per simulated microsecond (115
+   against 100 s), not twice as much, and the machine itself ran slower
+   that day. The design stays on branch chop-retime, and landing it, with a
+   clean-clone CI of its own, is the next step. One attempt is recorded,
+   and the item stays listed.
 
 OTA
 ---
