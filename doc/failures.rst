@@ -319,7 +319,7 @@ Chopper kick over temperature
    between. The divider made four strips wide (each resistor m=4, 9.4 kOhm
    at v_ref, 24 uA) gave 0.141, 0.154 and 0.163%, a change of 0.022%. With
    both the kick read 0.034, 0.041 and 0.047%, a change of 0.013%. Both
-   were drawn in commit 42b312a (branch chop-retime), where ``make charge``
+   were drawn in commit 42b312a, where ``make charge``
    at each corner gave a kick change of 0.0129, 0.0039 and 0.0022% over
    temperature and -0.0039, -0.0026 and -0.0007% over supply at typ, slow
    and fast, all within budget. The chopper term's change over temperature
@@ -334,9 +334,10 @@ Chopper kick over temperature
    same load, had its typ loop run at 19.0 us after about 1900 s. So the
    later swap costs about 15% more CPU per simulated microsecond (115
    against 100 s), not twice as much, and the machine itself ran slower
-   that day. The design stays on branch chop-retime, and landing it, with a
-   clean-clone CI of its own, is the next step. One attempt is recorded,
-   and the item stays listed.
+   that day. Commit 42b312a and its back-out, commit 26d878e, are both in
+   main's history. The kick is an aim of the plan and not a row of the
+   specification, so the change waits until the specification is built.
+   One attempt is recorded, and the item stays listed.
 
 OTA
 ---

@@ -186,7 +186,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd 
 text_size_3=0}
 C {devices/lab_pin.sym} -640 205 0 1 {name=l9 lab=g3}
 C {sg13g2_pr/ptap1.sym} -420 290 0 0 {name=T1 model=ptap1 spiceprefix=X w=0.78e-6 l=0.78e-6}
-C {sg13g2_pr/rhigh.sym} 0 70 0 0 {name=R1 w=2e-6 l=1.72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=1.27k
+C {sg13g2_pr/rhigh.sym} 0 70 0 0 {name=R1 w=2e-6 l=1.73e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=1.27k
 text_size_5=0 text_size_6=0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 70 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
@@ -244,51 +244,51 @@ text_size_3=0}
 C {devices/lab_pin.sym} 700 560 0 1 {name=l16 lab=vss text_size_0=0}
 C {devices/lab_pin.sym} 660 560 0 0 {name=l17 lab=g2}
 C {devices/lab_wire.sym} 560 860 0 0 {name=l18 lab=n3}
-C {sg13g2_pr/rppd.sym} 0 930 0 0 {name=R1U1 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 0 930 0 0 {name=R1U1 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 0 1010 0 0 {name=R1U2 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 0 1010 0 0 {name=R1U2 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 0 1090 0 0 {name=R1U3 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 0 1090 0 0 {name=R1U3 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 0 1170 0 0 {name=R1U4 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 0 1170 0 0 {name=R1U4 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 0 1250 0 0 {name=R1U5 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 0 1250 0 0 {name=R1U5 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 0 1330 0 0 {name=R1U6 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 0 1330 0 0 {name=R1U6 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 0 1410 0 0 {name=R1U7 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 0 1410 0 0 {name=R1U7 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 0 1490 0 0 {name=R1U8 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 0 1490 0 0 {name=R1U8 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 180 1490 2 1 {name=R1U9 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 180 1490 2 1 {name=R1U9 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 180 1410 2 1 {name=R1U10 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 180 1410 2 1 {name=R1U10 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 180 1330 2 1 {name=R1U11 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 180 1330 2 1 {name=R1U11 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 180 1250 2 1 {name=R1U12 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 180 1250 2 1 {name=R1U12 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 180 1170 2 1 {name=R1U13 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 180 1170 2 1 {name=R1U13 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 180 1090 2 1 {name=R1U14 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 180 1090 2 1 {name=R1U14 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 180 1010 2 1 {name=R1U15 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 180 1010 2 1 {name=R1U15 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 180 930 2 1 {name=R1U16 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 180 930 2 1 {name=R1U16 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 360 930 0 0 {name=R1U17 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 360 930 0 0 {name=R1U17 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 360 1010 0 0 {name=R1U18 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 360 1010 0 0 {name=R1U18 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 360 1090 0 0 {name=R1U19 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 360 1090 0 0 {name=R1U19 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 360 1170 0 0 {name=R1U20 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 360 1170 0 0 {name=R1U20 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 360 1250 0 0 {name=R1U21 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 360 1250 0 0 {name=R1U21 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 360 1330 0 0 {name=R1U22 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 360 1330 0 0 {name=R1U22 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
-C {sg13g2_pr/rppd.sym} 360 1410 0 0 {name=R1U23 w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.58k
+C {sg13g2_pr/rppd.sym} 360 1410 0 0 {name=R1U23 w=0.5e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.59k
 text_size_5=0 text_size_6=0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1150 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"
@@ -321,10 +321,12 @@ T {R2 in rhigh, 1.0 kOhm} -420 200 0 0 0.25 0.25 {}
 T {R2 in rppd,
 18 units of 1.56 kOhm} -420 480 0 0 0.25 0.25 {}
 T {R1 in rppd,
-23 units of 1.56 kOhm} -420 1100 0 0 0.25 0.25 {}
+23 units of 1.57 kOhm,
+2.82 um long so that 16 MHz
+falls between grid codes} -420 1100 0 0 0.25 0.25 {}
 T {contact heads are 9% of
 each rppd chain, which holds
-the tempco steady across corners} -420 1170 0 0 0.25 0.25 {}
+the tempco steady across corners} -420 1220 0 0 0.25 0.25 {}
 T {R3 in rsil, 0.2 kOhm,
 adds +12 ppm/K to R_REF} -420 1670 0 0 0.25 0.25 {}
 T {static, small for low leakage} 810 60 0 0 0.25 0.25 {}

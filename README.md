@@ -274,9 +274,10 @@ and mirror choppers. It follows the charge that each swap moves between
 v_f, V_REF and the pair's gates while v_f sits about 32 mV above V_REF, and
 an ideal V_REF halved it. A swap 94 ns into the phase, near v_f's crossing
 of V_REF, with a V_REF divider four strips wide met the kick's budget at
-every corner. It was backed out on a wrong reading of its simulation cost,
-which is about 15% above the present design's, and waits on branch
-chop-retime (Design failures, chopper kick over temperature).
+every corner (commit 42b312a). It was backed out in commit 26d878e on a wrong
+reading of its simulation cost, which is about 15% above the present
+design's, and waits until the specification is built (Design failures,
+chopper kick over temperature).
 
 The raw offset now shows in single periods as a slow square wave. A
 near-lock loop run at typ with mismatch on every device, at the seed whose
