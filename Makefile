@@ -10,7 +10,7 @@ CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all netlist cosim layout extracted layout-plot test loop charge signoff clean
+.PHONY: all netlist cosim layout extracted layout-plot test loop charge dsm flow signoff clean
 
 all: $(PYTHON_DEPS) netlist cosim build/netlist/hulrc_core.spice layout extracted
 
@@ -78,6 +78,10 @@ loop: all
 # fixed-clock charge-transfer bench: supply term and chopper kick, outside the sign-off
 charge: all
 	PATH="$$(test -d $(VENV)/bin && echo $(CURDIR)/$(VENV)/bin:)$$PATH" signoff sim benches/diagnostics.toml charge --corner $(CORNER)
+
+# the logic's bench and reset test, and its run through the stock OpenROAD flow
+dsm flow:
+	signoff sim signoff/hulrc.toml $@ --corner typ
 
 signoff: all
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
