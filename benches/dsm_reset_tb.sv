@@ -1,10 +1,4 @@
-// Reset test of hulrc_logic: no unknown output bit from reset on.
-//
-// rst_n starts unknown and the clock runs before it is driven, so the
-// registers start unknown too. Driving rst_n from X to 0 is a falling edge,
-// which a signal that started at 0 would not give, and the asynchronous
-// reset must then clear both outputs with no clock edge. The code stays
-// unknown through the first reset, as it may be before trim.
+// Reset test of hulrc_logic: no unknown output bit from reset on
 `timescale 1ns / 1ps
 module dsm_reset_tb;
 
@@ -51,7 +45,11 @@ module dsm_reset_tb;
     endtask
 
     initial begin
-        // rst_n unknown across the first clock edges
+        // rst_n stays unknown across the first clock edges, so the registers
+        // start unknown. Driving it from X to 0 gives the falling edge that a
+        // signal starting at 0 would not, and the asynchronous reset must then
+        // clear both outputs with no clock edge. The code stays unknown through
+        // the first reset, as it may be before trim.
         #(3 * HALF_PERIOD + HALF_PERIOD / 2);
         rst_n = 1'b0;
         #1 watching = 1'b1;

@@ -1,11 +1,4 @@
-// Self-checking testbench of hulrc_logic against the modulator's law.
-//
-// Edge n is the nth rising edge of clk after rst_n is released. The
-// reference registers pattern bit n at edge n: the accumulator adds the code
-// and the bit is its carry. chop_count must rise at edges 8, 24, 40 ... and
-// fall at edges 16, 32 ..., so it is low for the eight clk periods after the
-// release (the first one runs from the release to edge 1) and high for the
-// next eight. For a grid code these edges fall on pattern clocks 8 and 16.
+// Self-checking testbench of hulrc_logic against the modulator's law
 `timescale 1ns / 1ps
 module dsm_tb;
 
@@ -109,6 +102,10 @@ module dsm_tb;
             check(ones >= low && ones <= high,
                   $sformatf("code %0d: %0d ones in %0d clocks, bound %0d to %0d", value, ones, n, low, high));
 
+            // Edge n is the nth rising edge after the release, and pattern bit n
+            // is registered there. chop_count rises at edges 8, 24 ... and falls
+            // at edges 16, 32 ..., so it is low for the first eight clk periods
+            // after the release, the first of them ending at edge 1.
             check(chop_count == ((n % 16) >= 8),
                   $sformatf("code %0d: chop_count %0b at edge %0d", value, chop_count, n));
         end
