@@ -5,14 +5,15 @@ XSCHEM ?= xschem
 CELLS_SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(CELLS_SCH))
 COSIM := build/cosim/hulrc_logic_cosim.so
+MODEL := build/model/hulrc_model
 PYTHON_DEPS := build/python-deps.stamp
 CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all netlist cosim layout extracted layout-plot test loop charge signoff clean
+.PHONY: all netlist cosim model layout extracted layout-plot test loop charge signoff clean
 
-all: $(PYTHON_DEPS) netlist cosim build/netlist/hulrc_core.spice layout extracted
+all: $(PYTHON_DEPS) netlist cosim model build/netlist/hulrc_core.spice layout extracted
 
 netlist: $(NETLISTS)
 
@@ -58,6 +59,16 @@ $(COSIM): rtl/hulrc_logic_cosim.v rtl/hulrc_logic.sv rtl/hulrc_dsm.sv
 	cd build/cosim && ngspice vlnggen ../../rtl/hulrc_logic_cosim.v ../../rtl/hulrc_logic.sv ../../rtl/hulrc_dsm.sv > vlnggen.log 2>&1
 	@test -s $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
+# real-number model of the loop around the logic's own RTL
+model: $(MODEL)
+
+$(MODEL): model/hulrc_model.sv rtl/hulrc_logic.sv rtl/hulrc_dsm.sv
+	@rm -rf build/model && mkdir -p build/model
+	verilator --binary --no-sched-zero-delay --top-module hulrc_model -j 4 --Mdir build/model/obj -o ../hulrc_model \
+		model/hulrc_model.sv rtl/hulrc_logic.sv rtl/hulrc_dsm.sv > build/model/verilator.log 2>&1 || \
+		{ cat build/model/verilator.log; exit 1; }
+	@test -x $@
+
 # Python packages, installed once on a machine that lacks them. A Python that
 # refuses pip installs (an externally managed system Python) gets a venv in
 # build/venv, which the tests then use.
@@ -69,7 +80,7 @@ $(PYTHON_DEPS): requirements.txt
 		{ $(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install -q -r requirements.txt; }
 	@touch $@
 
-test: $(PYTHON_DEPS)
+test: $(PYTHON_DEPS) $(MODEL)
 	$$(test -x $(VENV)/bin/python && echo $(VENV)/bin/python || echo $(PYTHON)) -m pytest -q tests
 
 loop: all
