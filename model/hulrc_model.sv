@@ -8,6 +8,9 @@
 module hulrc_model;
 
     localparam int VCO_POINTS = 512;
+
+    // The flops and the logic switch on a VCO edge, and each step reads pdm,
+    // chop and clk_sc this long after the edge, once their updates are done.
     localparam real SETTLE_NS = 0.001;
 
     // block values
@@ -47,6 +50,7 @@ module hulrc_model;
         else clk_sc <= ~clk_sc;
     end
 
+    // chop flop: half rises one VCO period after clk_sc does, mid-phase
     always_ff @(posedge half or negedge rst_n) begin
         if (!rst_n) chop <= 1'b0;
         else chop <= chop_count;
@@ -145,7 +149,8 @@ module hulrc_model;
         read_parameters(path);
         if (!$value$plusargs("code=%d", value) || value < 0 || value > 4095) $fatal(1, "+code=0..4095 is missing");
         code = 12'(value);
-        if (!$value$plusargs("settle=%d", settle_clocks) || settle_clocks < 1) $fatal(1, "+settle=CLOCKS, one or more, is missing");
+        if (!$value$plusargs("settle=%d", settle_clocks) || settle_clocks < 1)
+            $fatal(1, "+settle=CLOCKS, one or more, is missing");
         if (!$value$plusargs("window=%d", window_clocks)) window_clocks = 0;
         if (!$value$plusargs("windows=%d", windows)) windows = 0;
         if (!$value$plusargs("record=%d", record_clocks)) record_clocks = 0;
@@ -178,7 +183,8 @@ module hulrc_model;
             // windows and record on clk_sc's rising edge
             if (clk_sc && !clk_sc_before) begin
                 clocks++;
-                if (clocks >= settle_clocks && clocks <= read_end && (clocks - settle_clocks) % window_clocks == 0) begin
+                if (clocks >= settle_clocks && clocks <= read_end
+                        && (clocks - settle_clocks) % window_clocks == 0) begin
                     if (clocks > settle_clocks) close_window();
                     if (clocks < read_end) open_window();
                 end

@@ -315,6 +315,45 @@ the bench. Transistor runs use the grid code, the multiple of 256 nearest the
 trimmed code, whose bitstream repeats every 16 modulator clocks. Frequency is
 the mean over such a 16-clock (4 us) window.
 
+## Model
+
+`model/hulrc_model.sv` is a real-number model of the loop, which Verilator
+builds into `build/model/hulrc_model` (`make model`). It takes one step per
+VCO period. At each phase start one C_S shares its charge (it brings q_s, not
+vdd), R_REF discharges v_f exactly over the period with R2 in or out as the
+modulator's bit says, the OTA's current is integrated onto C_int in closed
+form, and the period's length comes from the VCO's law at mid-period. The
+divider and the chop flop are written as hulrc_div4 is, so the swap falls one
+VCO period into the phase. The modulator and the chop count are
+`rtl/hulrc_logic.sv` itself, clocked by the model's clk_sc. The raw offset
+changes sign with the chop state. The chopper term is applied at each swap as
+a charge on C_int, taken from its value as an input offset at the code where
+it was measured and scaled by v_f's slope at V_REF in the swap's clock.
+
+`hulrc/model.py` writes the block values (`Params`) into the run folder and
+reads what the binary prints. A trial code settles for 160 clk_sc periods from
+near lock and is then read twice over whole pattern and chop periods (64 clocks
+at a grid code, up to 4096 at others). The two reads must agree within 2 ppm.
+The trim binary-searches the 12-bit code on it, and the phase margin comes
+from the same block values (VCO gain from the law's slope, the divider, dV_f/df
+from the per-period law, the OTA's integrator, v_f's pole and half a clk_sc
+period of delay).
+
+With block values typed in from this README's typical figures (R_REF 37.8 and
+67.1 kOhm, C_S 0.75 pF, C_F 5.2 pF, C_int 10.3 pF, Gm 20 uS, q_s = vdd, a VCO
+law of 8 to 74 MHz from 0.25 to 0.95 V), not from block runs, the model gives:
+
+| figure | model | per-period law |
+|---|---|---|
+| code 0 (MHz) | 22.132484 | 22.132484 |
+| code 2560 (MHz) | 15.958510 | 15.917816 |
+| trimmed code | 2543 | 2526 |
+| phase margin at 2560 (deg) | 63.9 | |
+| CPU time of the trim (s) | 0.42 | |
+
+At code 2560 the loop's response to the bitstream puts the model 0.256% above
+the law, and this share falls in proportion to Gm.
+
 ## Set-up and use
 
 The machine needs ngspice 45 with d_cosim, Verilator, xschem, Magic, KLayout's
