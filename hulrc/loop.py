@@ -187,6 +187,7 @@ def run_loop(corner, code, name="loop", stop=28.1e-6, settle=12e-6, reference_en
         "idd_ua": -value["loop_idd_avg"] * 1e6,
         "vf_min_v": value["loop_vf_min"],
         "vc_v": value["loop_vc_end"],
+        "last_windows_pct": measure.windows_agreement_pct(sc_edges, reference_end),
         "min_period_ns": measure.shortest_period(out_edges, settle) * 1e9,
         "period_spread_pct": measure.period_spread(out_edges, settle),
         "cpu_s": cpu,
@@ -326,7 +327,7 @@ def start_nodes(corner, v_c, v_f, vdd):
     return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes)
 
 
-def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=10e-6, settle=5e-6):
+def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=10e-6, settle=5e-6, start=None):
     """A loop run that starts with v_c and v_f near their locked values.
 
     Its locked frequency is the window ending at `stop`. In the 15 near-lock
@@ -337,12 +338,19 @@ def run_near_lock(corner, code, blocks, name, temp=None, vdd=None, stop=10e-6, s
     It starts from the operating point, so the bias and the gain boosters are
     settled at t = 0. From a supply step they took 3 us to settle at slow,
     which pulled v_c from 0.54 to 0.32 V at slow (Design failures, near-lock start).
+
+    `start` is the model's (v_c, v_f) at lock. Without it v_c comes from a VCO
+    ramp at the per-period law's frequency and v_f starts at V_REF.
     """
     temp = corner.temp if temp is None else temp
     vdd = corner.vdd if vdd is None else vdd
-    expected = trim.locked_frequency(code, blocks)
-    v_c = vco_control(corner, expected, temp, vdd, tag=f"{name}_vco")
-    initial = start_nodes(corner, v_c, blocks.v_ref, vdd)
+    if start is None:
+        expected = trim.locked_frequency(code, blocks)
+        v_c = vco_control(corner, expected, temp, vdd, tag=f"{name}_vco")
+        v_f = blocks.v_ref
+    else:
+        v_c, v_f = start
+    initial = start_nodes(corner, v_c, v_f, vdd)
     try:
         result = run_loop(corner, code, name=name, stop=stop, settle=settle, reference_end=stop,
                           temp=temp, vdd=vdd, initial=initial, start="op", release=20e-9)

@@ -102,6 +102,40 @@ def supply_change_pct(low, high):
     return error_pct(high, low)
 
 
+def bracket_margin_pct(upper_hz, lower_hz, target=TARGET_HZ):
+    """How far the target lies inside a pair of locked frequencies, the smaller side, in percent.
+
+    upper_hz is the frequency at the lower code and lower_hz the one at the code
+    above it. The figure is negative when both lie on one side of the target.
+    """
+    if not upper_hz > lower_hz:
+        raise ValueError(f"frequency does not fall with the code: {upper_hz!r} then {lower_hz!r} Hz")
+    above = error_pct(upper_hz, target)
+    below = -error_pct(lower_hz, target)
+    return min(above, below)
+
+
+def worst_agreement_pct(pairs):
+    """The model against transistors over (model_hz, transistor_hz) pairs, the larger error with its sign."""
+    errors = []
+    for model_hz, transistor_hz in pairs:
+        error_pct(transistor_hz)
+        errors.append(error_pct(model_hz, transistor_hz))
+    if not errors:
+        raise ValueError("no pair to compare")
+    return max(errors, key=abs)
+
+
+def windows_agreement_pct(sc_edges, end_time, clocks=WINDOW_CLOCKS, divide=DIVIDE):
+    """The window ending at end_time against the one just before it, with no edge shared, in percent."""
+    starts, ends, freqs = window_frequencies(sc_edges, clocks, divide)
+    last = reference_window(sc_edges, end_time, clocks, divide)
+    index = np.nonzero(ends <= end_time)[0][-1]
+    if index < clocks:
+        raise ValueError(f"no whole window before the one ending at {end_time:g} s")
+    return error_pct(last, freqs[index - clocks])
+
+
 def periods_after(out_edges, start, count=1):
     """Output periods that begin at or after start; at least count of them."""
     edges = np.asarray(out_edges, dtype=float)

@@ -126,6 +126,17 @@ def grid_code(code):
     return int(min(math.floor(code / GRID + 0.5) * GRID, CODES - GRID))
 
 
+def bracket(code):
+    """The grid codes just below and just above a code."""
+    if not (0 <= code < CODES) or int(code) != code:
+        raise ValueError(f"code {code!r} is outside 0 to {CODES - 1}")
+    lower = int(code) // GRID * GRID
+    upper = lower + GRID
+    if upper > CODES - GRID:
+        raise ValueError(f"code {code} has no grid code above it")
+    return lower, upper
+
+
 def range_spare_pct(blocks, target=TARGET_HZ):
     """How far the law at code 0 lies above the target and at code 4095 below it, in percent."""
     top = locked_frequency(0, blocks)

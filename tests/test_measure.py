@@ -177,3 +177,36 @@ def test_zero_crossing_refuses_flat_or_garbled_points():
         measure.zero_crossing(16.0, np.nan, 16.4, 2.0)
     with pytest.raises(ValueError):
         measure.zero_crossing(16.0, "garbled", 16.4, 2.0)
+
+
+def test_bracket_margin_takes_the_nearer_side():
+    assert measure.bracket_margin_pct(16.08e6, 15.52e6) == pytest.approx(0.5)
+    assert measure.bracket_margin_pct(16.48e6, 15.92e6) == pytest.approx(0.5)
+    assert measure.bracket_margin_pct(15.96e6, 15.50e6) == pytest.approx(-0.25)
+    assert measure.bracket_margin_pct(16.50e6, 16.04e6) == pytest.approx(-0.25)
+
+
+def test_bracket_margin_refuses_a_pair_that_rises_with_the_code():
+    with pytest.raises(ValueError):
+        measure.bracket_margin_pct(15.52e6, 16.08e6)
+    with pytest.raises(ValueError):
+        measure.bracket_margin_pct(float("nan"), 15.52e6)
+
+
+def test_agreement_keeps_the_larger_error_and_its_sign():
+    assert measure.worst_agreement_pct([(16.016e6, 16e6), (15.968e6, 16e6)]) == pytest.approx(-0.2)
+    assert measure.worst_agreement_pct([(15.968e6, 16e6), (16.016e6, 16e6)]) == pytest.approx(-0.2)
+    assert measure.worst_agreement_pct([(16.032e6, 16e6), (15.984e6, 16e6)]) == pytest.approx(0.2)
+    with pytest.raises(ValueError):
+        measure.worst_agreement_pct([])
+    with pytest.raises(ValueError):
+        measure.worst_agreement_pct([(16e6, 0.0)])
+
+
+def test_windows_agreement_compares_the_last_two_disjoint_windows():
+    edges = clock_edges([4e6] * 16 + [4.004e6] * 16)
+    assert measure.windows_agreement_pct(edges, edges[-1]) == pytest.approx(0.1, rel=1e-6)
+    edges = clock_edges([4.004e6] * 16 + [4e6] * 16)
+    assert measure.windows_agreement_pct(edges, edges[-1]) == pytest.approx(-0.1 / 1.001, rel=1e-6)
+    with pytest.raises(ValueError):
+        measure.windows_agreement_pct(clock_edges([4e6] * 24), 6e-6)

@@ -92,3 +92,13 @@ def test_range_spare_at_both_ends():
     fast_top, fast_bottom = trim.range_spare_pct(blocks(18.75e3, 33.75e3))
     assert fast_top == pytest.approx((2 * (top / 100 + 1) - 1) * 100, rel=1e-6)
     assert fast_bottom < 0
+
+
+def test_bracket_of_a_code_between_grid_codes():
+    assert trim.bracket(2524) == (2304, 2560)
+    assert trim.bracket(2560) == (2560, 2816)
+    assert trim.bracket(0) == (0, 256)
+    assert trim.bracket(3839) == (3584, 3840)
+    for code in (3840, 4095, -1, 4096, 2.5):
+        with pytest.raises(ValueError):
+            trim.bracket(code)
