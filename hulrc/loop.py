@@ -75,16 +75,22 @@ echo "block_c_hold = $&value_c_hold"
 
 def block_values(corner, temp=None, vdd=None, tag="blocks"):
     """R_REF states, V_REF and the capacitances on v_f, from one run at this corner."""
+    return block_run(corner, temp, vdd, tag)[0]
+
+
+def block_run(corner, temp=None, vdd=None, tag="blocks"):
+    """The block values and the CPU seconds of their run."""
     temp = corner.temp if temp is None else temp
     vdd = corner.vdd if vdd is None else vdd
     deck = BLOCKS_DECK.format(includes=corner.includes(*LEVELS), vdd=vdd, temp=temp, ac=AC_HZ)
     name = f"{tag}_{temp:g}_{vdd:g}".replace("-", "m")
-    text, _ = sim.run(run_folder(corner, name), name, deck)
+    text, cpu = sim.run(run_folder(corner, name), name, deck)
     names = ["block_r_out", "block_r_in", "block_v_ref", "block_c_dump", "block_c_hold"]
     value = sim.figures(text, names)
-    return trim.Blocks(r_out=value["block_r_out"], r_in=value["block_r_in"],
-                       c_s=value["block_c_dump"] - value["block_c_hold"], c_f=value["block_c_hold"],
-                       vdd=vdd, v_ref=value["block_v_ref"])
+    blocks = trim.Blocks(r_out=value["block_r_out"], r_in=value["block_r_in"],
+                         c_s=value["block_c_dump"] - value["block_c_hold"], c_f=value["block_c_hold"],
+                         vdd=vdd, v_ref=value["block_v_ref"])
+    return blocks, cpu
 
 
 LOOP_DECK = """* hulrc loop from power-up

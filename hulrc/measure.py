@@ -154,14 +154,15 @@ def zero_crossing(x0, y0, x1, y1):
     return x0 - y0 * (x1 - x0) / (y1 - y0)
 
 
-def control_at(time, clock, control, level, frequency, start):
-    """Control voltage at which a clock on a rising control ramp runs at `frequency`.
+def vco_law(time, clock, control, level, start):
+    """The clock's frequency against its control voltage on a rising control ramp.
 
     Every clock period that begins after `start` gives one point of the law, its
     frequency against the control at mid-period. We take the median of each period
     and its two neighbours, so that one misplaced edge cannot make the law fall, and
-    read the law on the longest stretch over which it never falls. A ring that is
-    still starting up can read well above its steady law, and this drops it.
+    keep the longest stretch over which it never falls. A ring that is still
+    starting up can read well above its steady law, and this drops it. Returns the
+    control voltages (rising) and the frequencies.
     """
     time = np.asarray(time, dtype=float)
     control = np.asarray(control, dtype=float)
@@ -169,9 +170,6 @@ def control_at(time, clock, control, level, frequency, start):
         raise ValueError(f"control has {control.size} samples and time {time.size}")
     if not np.all(np.isfinite(control)):
         raise ValueError("control holds a value that is not finite")
-    frequency = float(frequency)
-    if not (np.isfinite(frequency) and frequency > 0):
-        raise ValueError(f"target frequency {frequency!r} is not a positive number")
     edges = crossings(time, clock, level)
     edges = edges[edges > start]
     if edges.size < 10:
@@ -192,6 +190,15 @@ def control_at(time, clock, control, level, frequency, start):
     volts = volts[bounds[longest]:bounds[longest + 1]]
     if np.any(np.diff(volts) <= 0):
         raise ValueError("control does not rise over the clock periods")
+    return volts, law
+
+
+def control_at(time, clock, control, level, frequency, start):
+    """Control voltage at which a clock on a rising control ramp runs at `frequency`."""
+    frequency = float(frequency)
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"target frequency {frequency!r} is not a positive number")
+    volts, law = vco_law(time, clock, control, level, start)
     if not law[0] <= frequency <= law[-1]:
         raise ValueError(f"{frequency / 1e6:.4g} MHz is outside the monotonic part of the law, "
                          f"{law[0] / 1e6:.4g} to {law[-1] / 1e6:.4g} MHz at {volts[0]:.4f} to {volts[-1]:.4f} V")
@@ -201,3 +208,13 @@ def control_at(time, clock, control, level, frequency, start):
         return float(volts[0])
     share = (frequency - law[above - 1]) / (law[above] - law[above - 1])
     return float(volts[above - 1] + share * (volts[above] - volts[above - 1]))
+
+
+def smallest(values):
+    """The smallest of a set of margins or spares; every one must be a finite number."""
+    values = [float(value) for value in values]
+    if not values:
+        raise ValueError("no value to pick the smallest of")
+    if not all(np.isfinite(values)):
+        raise ValueError(f"values {values} hold one that is not finite")
+    return min(values)

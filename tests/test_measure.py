@@ -177,3 +177,17 @@ def test_zero_crossing_refuses_flat_or_garbled_points():
         measure.zero_crossing(16.0, np.nan, 16.4, 2.0)
     with pytest.raises(ValueError):
         measure.zero_crossing(16.0, "garbled", 16.4, 2.0)
+
+
+def test_smallest_in_either_order():
+    assert measure.smallest([22.1, 38.3]) == pytest.approx(22.1)
+    assert measure.smallest([38.3, 22.1]) == pytest.approx(22.1)
+    assert measure.smallest([61.0, 47.5, 52.0]) == pytest.approx(47.5)
+    assert measure.smallest([-1.0, 4.0]) == pytest.approx(-1.0)
+
+
+def test_smallest_refuses_missing_values():
+    with pytest.raises(ValueError):
+        measure.smallest([])
+    with pytest.raises(ValueError):
+        measure.smallest([45.0, float("nan")])
