@@ -11,7 +11,7 @@ CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all netlist cosim model layout extracted layout-plot test loop charge signoff clean
+.PHONY: all netlist cosim model layout extracted layout-plot test loop charge sweep signoff clean
 
 all: $(PYTHON_DEPS) netlist cosim model build/netlist/hulrc_core.spice layout extracted
 
@@ -89,6 +89,17 @@ loop: all
 # fixed-clock charge-transfer bench: supply term and chopper kick, outside the sign-off
 charge: all
 	PATH="$$(test -d $(VENV)/bin && echo $(CURDIR)/$(VENV)/bin:)$$PATH" signoff sim benches/diagnostics.toml charge --corner $(CORNER)
+
+# the model over temperature at each corner, outside CI; curves in build/sweep, the plot in doc/plots
+SWEEP_CORNERS ?= typ slow fast
+sweep: all
+	@mkdir -p build/sweep
+	@status=0; for corner in $(SWEEP_CORNERS); do \
+		PATH="$$(test -d $(VENV)/bin && echo $(CURDIR)/$(VENV)/bin:)$$PATH" signoff sim benches/diagnostics.toml sweep \
+			--corner $$corner --out build/signoff/sweep_$$corner || status=1; \
+	done; \
+	$$(test -x $(VENV)/bin/python && echo $(VENV)/bin/python || echo $(PYTHON)) benches/plot_sweep.py || status=1; \
+	exit $$status
 
 signoff: all
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

@@ -6,7 +6,7 @@ import math
 import numpy as np
 
 from hulrc import fixed_clock, loop, measure, sim, trim
-from hulrc.model import Params
+from hulrc.model import LAW_POINTS, Params
 
 # fixed-clock run: bias and v_f settling, then one 16-clock window
 SETTLE = 3e-6
@@ -164,6 +164,30 @@ def law_control(volts, law, frequency):
     return float(np.interp(frequency, law, volts))
 
 
+def law_table(volts, law, points=LAW_POINTS):
+    """The VCO law as the model takes it: frequency strictly rising, at most `points` points.
+
+    A point that does not rise above every one before it is dropped, and a
+    longer law keeps points evenly spaced along it, both ends included.
+    """
+    volts = np.asarray(volts, dtype=float)
+    law = np.asarray(law, dtype=float)
+    if volts.ndim != 1 or volts.shape != law.shape or volts.size < 2:
+        raise ValueError("the VCO law needs two points or more, as many volts as frequencies")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(law))):
+        raise ValueError("the VCO law holds a value that is not finite")
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("the VCO law's control voltages do not rise")
+    keep = np.concatenate([[True], law[1:] > np.maximum.accumulate(law)[:-1]])
+    volts, law = volts[keep], law[keep]
+    if volts.size < 2:
+        raise ValueError("the VCO law's frequency never rises")
+    if volts.size > points:
+        index = np.unique(np.round(np.linspace(0, volts.size - 1, points)).astype(int))
+        volts, law = volts[index], law[index]
+    return tuple(float(value) for value in volts), tuple(float(value) for value in law)
+
+
 def law_slope(frequency, blocks, bits, step=1e-4):
     """d mean(v_f) / df of the per-period law at `frequency`, V/Hz."""
     high = trim.mean_vf(frequency * (1 + step), blocks, bits)
@@ -260,7 +284,7 @@ def vco_run(corner, temp, vdd, folder):
     _, cpu = sim.run(run_folder, name, deck)
     columns = measure.read_columns(run_folder / "vco.txt", ["clk", "v_c"])
     try:
-        volts, law = measure.vco_law(columns["time"], columns["clk"], columns["v_c"], vdd / 2, VCO_START)
+        volts, law = law_table(*measure.vco_law(columns["time"], columns["clk"], columns["v_c"], vdd / 2, VCO_START))
     except ValueError as failure:
         raise sim.SimulationError(f"{name}: {failure}") from None
     return volts, law, cpu
@@ -297,7 +321,7 @@ def block_set(corner, temp, vdd, folder):
     return BlockSet(
         corner=corner.name, temp=temp, vdd=vdd, blocks=blocks, r1=r1, r2=r2, r3=r3, leak=leak,
         gm=(gm0 + gm1) / 2, c_int=c_int, offset=(offset0 - offset1) / 2, offset_states=(offset0, offset1),
-        vco_control=tuple(float(value) for value in volts), vco_hz=tuple(float(value) for value in law),
+        vco_control=volts, vco_hz=law,
         control_target=target,
         cpu={"blocks": blocks_cpu, "segments": segments_cpu, "vco": vco_cpu, "ota": ota_cpu})
 
@@ -336,10 +360,12 @@ def charge_run(corner, block_values, code, folder):
 
 def to_params(block_values, q_s, chop_term, code):
     blocks = block_values.blocks
-    return Params(vdd=block_values.vdd, temp=block_values.temp, v_ref=blocks.v_ref, r_out=blocks.r_out,
+    result = Params(vdd=block_values.vdd, temp=block_values.temp, v_ref=blocks.v_ref, r_out=blocks.r_out,
                   r_in=blocks.r_in, c_s=blocks.c_s, c_f=blocks.c_f, q_s=q_s, gm=block_values.gm,
                   c_int=block_values.c_int, offset=block_values.offset, chop_term=chop_term, chop_code=int(code),
                   vco_control=block_values.vco_control, vco_hz=block_values.vco_hz)
+    result.check()
+    return result
 
 
 def measure_all(corner, temp, vdd, code, folder):

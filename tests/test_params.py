@@ -152,3 +152,26 @@ def test_quadratic_through_three_temperatures():
         params.quadratic((-40.0, 27.0), values[:2], 0.0)
     with pytest.raises(ValueError):
         params.quadratic((27.0, 27.0, 85.0), values, 0.0)
+
+
+def test_law_table_drops_points_that_do_not_rise():
+    volts, law = params.law_table([0.3, 0.4, 0.5, 0.6, 0.7], [10e6, 12e6, 12e6, 11e6, 15e6])
+    assert volts == (0.3, 0.4, 0.7)
+    assert law == (10e6, 12e6, 15e6)
+
+
+def test_law_table_keeps_both_ends_of_a_long_law():
+    volts = np.linspace(0.3, 1.2, 2000)
+    volts_kept, law = params.law_table(volts, 1e8 * volts, points=512)
+    assert len(volts_kept) == 512
+    assert volts_kept[0] == pytest.approx(0.3) and volts_kept[-1] == pytest.approx(1.2)
+    assert np.all(np.diff(law) > 0)
+
+
+def test_law_table_refuses_a_garbled_law():
+    with pytest.raises(ValueError):
+        params.law_table([0.3, 0.3, 0.5], [1e6, 2e6, 3e6])
+    with pytest.raises(ValueError):
+        params.law_table([0.3, 0.4], [2e6, 1e6])
+    with pytest.raises(ValueError):
+        params.law_table([0.3, 0.4, 0.5], [1e6, float("nan"), 3e6])
