@@ -8,13 +8,16 @@ import numpy as np
 from hulrc import fixed_clock, loop, measure, sim, trim
 from hulrc.model import LAW_POINTS, Params
 
-# fixed-clock run: bias and v_f settling, then one 16-clock window
-SETTLE = 3e-6
+# Fixed-clock run: settling, then one 16-clock window. At typ a 2 us settle
+# read mean v_f within 0.01 mV and the OTA current within 0.4 nA of a 3 us one,
+# while 1 us was 0.18 mV and 7 nA off.
+SETTLE = 2e-6
 WINDOW_CLOCKS = 16
 
-# VCO ramp, and the start of the law after the ring has started
+# VCO ramp, and the start of the law after the ring has started. At typ a 4 us
+# ramp put 16 MHz 1.4 mV above an 8 us one for half its CPU.
 VCO_LOW = 0.25
-VCO_STOP = 8e-6
+VCO_STOP = 4e-6
 VCO_START = 0.6e-6
 
 # OTA sweep of v_f about V_REF, and the span over which Gm is fitted
