@@ -315,6 +315,70 @@ the bench. Transistor runs use the grid code, the multiple of 256 nearest the
 trimmed code, whose bitstream repeats every 16 modulator clocks. Frequency is
 the mean over such a 16-clock (4 us) window.
 
+## Model parameters
+
+The real-number model takes its parameters (`Params` in `hulrc/model.py`)
+from block runs that `hulrc/params.py` makes at the bench's own corner,
+temperature and supply. They are, one run each:
+
+| run | parameters |
+|---|---|
+| DC and AC of hulrc_rref, hulrc_vref and the core (`hulrc.loop.block_values`) | R_REF with R2 in and out, V_REF, C_S, C_F |
+| DC of hulrc_rref with each segment shorted | the weights of R1, R2 and R3, and the off switches' leakage |
+| a 4 us ramp of v_c into hulrc_vco with its divider and clk_out load | the VCO's law, clk_out frequency against v_c |
+| DC sweep of v_f and AC on v_c, core OTA with hulrc_ota_bias, output held where the VCO runs at 16 MHz | Gm, C_int (everything on v_c, the VCO's input included), the raw offset in each static chop state |
+| the fixed-clock arrangement of `make charge`, 2 us and one 16-clock window | q_s and the chopper term |
+
+The fixed-clock run (`hulrc/fixed_clock.py`, shared with `benches/charge.py`)
+is clocked at f0, the per-period law's frequency at the grid code of the law's
+own trim at 27 C, with the OTA's output held at the v_c that the VCO law gives
+for f0. We read it on the law's slope, so one run serves a condition. Its mean
+of v_f against V_REF, divided by the law's d mean(v_f)/df, gives the charge
+balance, and its mean OTA current, divided by -Gm times the same slope, gives
+the OTA's own lock. q_s is the voltage a C_S must bring for the law's mean v_f
+to equal V_REF at the balance, and the chopper term is the law's mean v_f
+at the OTA's lock, with that q_s, less V_REF. At typ a second run 0.4% faster
+put the run's slope 1.5% below the law's (13.77 against 13.98 mV/MHz), which
+moved the balance by 0.012%.
+
+`benches/model.py` (the model bench) measures the parameters at -40, 27 and
+85 C at the corner's process and supply, trims the model at 27 C and prints
+the code range, the phase margin, the drift at the trimmed code and the
+model's 1 ms record. At typ it gave:
+
+| figure | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| R_REF, R2 out and in (kOhm) | 37.536, 66.699 | 37.476, 66.559 | 37.542, 66.642 |
+| C_S, C_F (fF) | 760.3, 5862 | 760.4, 5874 | 760.6, 5884 |
+| q_s (V) | 1.2072 | 1.2070 | 1.2068 |
+| Gm (uS), C_int (pF) | 32.10, 10.535 | 31.15, 10.552 | 30.33, 10.573 |
+| chopper term (mV) | 0.561 | 0.703 | 0.832 |
+| charge balance, OTA lock (MHz) | 15.7839, 15.8236 | 15.8163, 15.8661 | 15.7948, 15.8537 |
+| v_c at 16 MHz (V) | 0.4847 | 0.4636 | 0.4469 |
+| model at code 2550 (MHz) | 15.9678 | 16.0005 | 15.9798 |
+| phase margin (deg) | 30.66 | 35.09 | 39.17 |
+
+The model trims to 2550 (grid code 2560) against the law's 2535, the code
+range has 38.3% to spare at code 0 and 22.5% at code 4095, and the drift is
+-0.204% at -40 C and -0.129% at 85 C. The segment weights at 27 C are 35.193
+(R1), 29.083 (R2) and 0.154 kOhm (R3). The switches' off-state leakage,
+summed over R_REF's switches, is 14.9 pA at 27 C and 206 pA at 85 C, against
+about 4.5 uA in R_REF. The phase margin misses the stability row's 45 degrees
+at every temperature and stands in `signoff/pending`.
+
+The runs of the three temperatures go side by side. At typ, on a machine that
+other jobs shared, a fixed-clock run took 187 to 208 s of CPU, the VCO ramp
+76 to 89 s, and the block, segment and OTA runs 9 to 57 s. The whole bench
+took 974 s of CPU in ngspice and about 8 minutes.
+
+`make sweep` runs the model from -40 to 85 C in 5 C steps at each corner
+(`SWEEP_CORNERS=typ` for one) at the corner's 27 C trimmed code. Every
+parameter but two comes from block runs at each temperature. q_s and the
+chopper term are taken on a quadratic in temperature through the three
+fixed-clock runs at -40, 27 and 85 C, as the sweep prints. The curves go to
+`build/sweep` and `benches/plot_sweep.py` draws them into
+`doc/plots/model_sweep.png`.
+
 ## Set-up and use
 
 The machine needs ngspice 45 with d_cosim, Verilator, xschem, Magic, KLayout's
