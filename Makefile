@@ -11,7 +11,7 @@ CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all netlist cosim model layout extracted layout-plot test loop charge dsm flow signoff clean
+.PHONY: all netlist cosim model layout extracted layout-plot test loop charge dsm flow sweep signoff clean
 
 all: $(PYTHON_DEPS) netlist cosim model build/netlist/hulrc_core.spice layout extracted
 
@@ -93,6 +93,17 @@ charge: all
 # the logic's bench and reset test, and its run through the stock OpenROAD flow
 dsm flow:
 	signoff sim signoff/hulrc.toml $@ --corner typ
+
+# the model over temperature at each corner, outside CI; curves in build/sweep, the plot in doc/plots
+SWEEP_CORNERS ?= typ slow fast
+sweep: all
+	@mkdir -p build/sweep
+	@status=0; for corner in $(SWEEP_CORNERS); do \
+		PATH="$$(test -d $(VENV)/bin && echo $(CURDIR)/$(VENV)/bin:)$$PATH" signoff sim benches/diagnostics.toml sweep \
+			--corner $$corner --out build/signoff/sweep_$$corner || status=1; \
+	done; \
+	$$(test -x $(VENV)/bin/python && echo $(VENV)/bin/python || echo $(PYTHON)) benches/plot_sweep.py || status=1; \
+	exit $$status
 
 signoff: all
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

@@ -210,3 +210,16 @@ def test_windows_agreement_compares_the_last_two_disjoint_windows():
     assert measure.windows_agreement_pct(edges, edges[-1]) == pytest.approx(-0.1 / 1.001, rel=1e-6)
     with pytest.raises(ValueError):
         measure.windows_agreement_pct(clock_edges([4e6] * 24), 6e-6)
+
+def test_smallest_in_either_order():
+    assert measure.smallest([22.1, 38.3]) == pytest.approx(22.1)
+    assert measure.smallest([38.3, 22.1]) == pytest.approx(22.1)
+    assert measure.smallest([61.0, 47.5, 52.0]) == pytest.approx(47.5)
+    assert measure.smallest([-1.0, 4.0]) == pytest.approx(-1.0)
+
+
+def test_smallest_refuses_missing_values():
+    with pytest.raises(ValueError):
+        measure.smallest([])
+    with pytest.raises(ValueError):
+        measure.smallest([45.0, float("nan")])
