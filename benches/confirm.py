@@ -11,6 +11,12 @@ from hulrc import loop, measure, model, params, sim, trim  # noqa: E402
 
 ROOM = 27.0
 
+# Started at the model's lock point, the window ending at 8 us is read. On
+# near-lock runs started 33 mV off in v_c (typ, codes 2304 and 2560) the
+# window ending at 8 us was within 0.011% of the one ending at 10 us.
+STOP = 8e-6
+SETTLE = 4e-6
+
 
 def main():
     corner = sim.Corner()
@@ -27,7 +33,8 @@ def main():
     # both codes side by side, each from the model's lock point
     def one(grid):
         start = (expected[grid].v_c, expected[grid].v_f)
-        return loop.run_near_lock(corner, grid, None, f"confirm_{grid}", temp=ROOM, start=start)
+        return loop.run_near_lock(corner, grid, None, f"confirm_{grid}", temp=ROOM, stop=STOP, settle=SETTLE,
+                                  start=start)
 
     with ThreadPoolExecutor(2) as pool:
         results = dict(zip((lower, upper), pool.map(one, (lower, upper))))

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hulrc import loop, measure, sim  # noqa: E402
+from hulrc import loop, measure, params, sim  # noqa: E402
 
 TEMPERATURES = (-40.0, 27.0, 85.0)
 
@@ -19,7 +19,7 @@ def tag(temp):
 def main():
     corner = sim.Corner()
 
-    _, code, grid = loop.trimmed(corner)
+    _, code, grid = params.model_trimmed(corner)
     print(f"trim_code = {code}")
     print(f"grid_code = {grid}")
 

@@ -6,20 +6,18 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hulrc import loop, sim  # noqa: E402
+from hulrc import loop, params, sim  # noqa: E402
 
 
 def main():
     corner = sim.Corner()
 
-    blocks, code, grid = loop.trimmed(corner)
-    loop.report("block_", {"r_out_kohm": blocks.r_out / 1e3, "r_in_kohm": blocks.r_in / 1e3,
-                           "c_s_pf": blocks.c_s * 1e12, "c_f_pf": blocks.c_f * 1e12, "v_ref_v": blocks.v_ref})
+    values, code, grid = params.model_trimmed(corner)
+    loop.report("block_", {"r_out_kohm": values.r_out / 1e3, "r_in_kohm": values.r_in / 1e3,
+                           "c_s_pf": values.c_s * 1e12, "c_f_pf": values.c_f * 1e12, "v_ref_v": values.v_ref,
+                           "q_s_v": values.q_s, "chop_term_mv": values.chop_term * 1e3})
     print(f"trim_code = {code}")
     print(f"grid_code = {grid}")
-    top, bottom = loop.trim.range_spare_pct(blocks)
-    print(f"law_spare_code0_pct = {top:.3f}")
-    print(f"law_spare_code4095_pct = {bottom:.3f}")
 
     result = loop.run_loop(corner, grid)
     loop.report_lock(result)

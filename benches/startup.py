@@ -6,13 +6,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hulrc import loop, netlist, sim  # noqa: E402
+from hulrc import loop, netlist, params, sim  # noqa: E402
 
 
 def main():
     corner = sim.Corner()
 
-    _, code, grid = loop.trimmed(corner)
+    _, code, grid = params.model_trimmed(corner)
     print(f"trim_code = {code}")
     print(f"grid_code = {grid}")
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hulrc import loop, measure, sim  # noqa: E402
+from hulrc import loop, measure, params, sim  # noqa: E402
 
 NOMINAL = 1.2
 SUPPLIES = (1.08, 1.32)
@@ -17,7 +17,7 @@ ROOM = 27.0
 def main():
     corner = sim.Corner()
 
-    _, code, grid = loop.trimmed(corner, ROOM, NOMINAL)
+    _, code, grid = params.model_trimmed(corner, ROOM, NOMINAL)
     print(f"trim_code = {code}")
     print(f"grid_code = {grid}")
 

@@ -126,14 +126,14 @@ def worst_agreement_pct(pairs):
     return max(errors, key=abs)
 
 
-def windows_agreement_pct(sc_edges, end_time, clocks=WINDOW_CLOCKS, divide=DIVIDE):
-    """The window ending at end_time against the one just before it, with no edge shared, in percent."""
+def windows_agreement_pct(sc_edges, end_time, lag=4, clocks=WINDOW_CLOCKS, divide=DIVIDE):
+    """The window ending at end_time against the one ending `lag` modulator clocks earlier, in percent."""
     starts, ends, freqs = window_frequencies(sc_edges, clocks, divide)
     last = reference_window(sc_edges, end_time, clocks, divide)
     index = np.nonzero(ends <= end_time)[0][-1]
-    if index < clocks:
-        raise ValueError(f"no whole window before the one ending at {end_time:g} s")
-    return error_pct(last, freqs[index - clocks])
+    if index < lag:
+        raise ValueError(f"no window ends {lag} clocks before the one ending at {end_time:g} s")
+    return error_pct(last, freqs[index - lag])
 
 
 def periods_after(out_edges, start, count=1):

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from hulrc import fixed_clock, loop, measure, sim, trim
+from hulrc import fixed_clock, loop, measure, model, sim, trim
 from hulrc.model import LAW_POINTS, Params
 
 # Fixed-clock run: settling, then one 16-clock window. At typ a 2 us settle
@@ -393,3 +393,16 @@ def quadratic(temps, values, temp):
     if not all(math.isfinite(value) for value in temps + values + [float(temp)]):
         raise ValueError("a temperature or value is not finite")
     return float(np.polyval(np.polyfit(temps, values, 2), temp))
+
+
+def model_trimmed(corner, temp=27.0, vdd=None, tag="trim"):
+    """The model's parameters, the code trimmed on them and its grid code.
+
+    The fixed-clock run takes the grid code of the per-period law's trim, as
+    the model bench's does.
+    """
+    vdd = corner.vdd if vdd is None else vdd
+    _, _, chop_code = loop.trimmed(corner, temp, vdd)
+    values = parameters(corner, temp, vdd, chop_code, tag)
+    code = model.trim(values, loop.run_folder(corner, f"{tag}_model"))
+    return values, code, trim.grid_code(code)

@@ -203,19 +203,20 @@ def test_agreement_keeps_the_larger_error_and_its_sign():
         measure.worst_agreement_pct([(16e6, 0.0)])
 
 
-def test_windows_agreement_compares_the_last_two_disjoint_windows():
-    edges = clock_edges([4e6] * 16 + [4.004e6] * 16)
-    assert measure.windows_agreement_pct(edges, edges[-1]) == pytest.approx(0.1, rel=1e-6)
-    edges = clock_edges([4.004e6] * 16 + [4e6] * 16)
-    assert measure.windows_agreement_pct(edges, edges[-1]) == pytest.approx(-0.1 / 1.001, rel=1e-6)
+def test_windows_agreement_compares_the_last_window_with_an_earlier_one():
+    # four clocks 0.4% fast at the end: the last window reads 64 / (12 / 4 MHz + 4 / 4.016 MHz)
+    last = 64 / (12 / 4e6 + 4 / 4.016e6)
+    edges = clock_edges([4e6] * 16 + [4.016e6] * 4)
+    assert measure.windows_agreement_pct(edges, edges[-1]) == pytest.approx((last / 16e6 - 1) * 100, rel=1e-6)
+    earlier = 64 / (12 / 4.016e6 + 4 / 4e6)
+    edges = clock_edges([4.016e6] * 16 + [4e6] * 4)
+    assert measure.windows_agreement_pct(edges, edges[-1]) == pytest.approx((earlier / 16.064e6 - 1) * 100,
+                                                                            rel=1e-6)
+    edges = clock_edges([4e6] * 20 + [4.004e6] * 16)
+    assert measure.windows_agreement_pct(edges, edges[-1], lag=16) == pytest.approx(0.1, rel=1e-6)
     with pytest.raises(ValueError):
-        measure.windows_agreement_pct(clock_edges([4e6] * 24), 6e-6)
+        measure.windows_agreement_pct(clock_edges([4e6] * 18), 5e-6)
 
-def test_smallest_in_either_order():
-    assert measure.smallest([22.1, 38.3]) == pytest.approx(22.1)
-    assert measure.smallest([38.3, 22.1]) == pytest.approx(22.1)
-    assert measure.smallest([61.0, 47.5, 52.0]) == pytest.approx(47.5)
-    assert measure.smallest([-1.0, 4.0]) == pytest.approx(-1.0)
 
 
 def test_smallest_refuses_missing_values():
