@@ -15,7 +15,7 @@ ROOM = 27.0
 # near-lock runs started 33 mV off in v_c (typ, codes 2304 and 2560) the
 # window ending at 8 us was within 0.011% of the one ending at 10 us.
 STOP = 8e-6
-SETTLE = 4e-6
+SETTLE = 3.5e-6
 
 
 def main():

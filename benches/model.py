@@ -48,17 +48,17 @@ def main():
             print(f"cpu_{name}_s_{label} = {cpu:.1f}")
         print(f"cpu_charge_s_{label} = {charge.cpu:.1f}")
 
-    # trim and code range at 27 C
+    # code range, then the trim, at 27 C
     room = sets[27.0]
     folder = loop.run_folder(corner, "model_runs")
-    code = model.trim(room, folder)
-    grid = trim.grid_code(code)
     top, bottom = model.range_spare_pct(room, folder)
-    print(f"trim_code = {code}")
-    print(f"grid_code = {grid}")
     print(f"range_spare_top_pct = {top:.3f}")
     print(f"range_spare_bottom_pct = {bottom:.3f}")
     print(f"range_spare_pct = {measure.smallest([top, bottom]):.3f}")
+    code = model.trim(room, folder)
+    grid = trim.grid_code(code)
+    print(f"trim_code = {code}")
+    print(f"grid_code = {grid}")
 
     # the trimmed code at each temperature
     locked = {temp: model.locked(sets[temp], code, folder) for temp in TEMPERATURES}

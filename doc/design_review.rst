@@ -6,7 +6,8 @@ the worst corner, from the specification and the plan alone, and every fault
 that could be shown with a failing case was recorded. A second pass over the
 plan added cases 9 to 11, and a review of the landed loop, read as waveforms,
 netlists and testbenches, added cases 12 to 21, and a review of the change
-that followed the drawn core added cases 25 to 29. The table keeps each case,
+that followed the drawn core added cases 25 to 29, and a review of the plan
+for the model, the trim and the logic added cases 30 to 33. The table keeps each case,
 how bad it was, what the design does about it, and the run or test that
 covers it.
 
@@ -263,3 +264,43 @@ covers it.
        clocked by clk_sc through d_cosim as in the loop, and it reads both
        lock points over one whole bitstream and chop period.
      - ``charge`` bench at every corner; ``drift`` row
+   * - 30
+     - CI time. Each transistor bench must compute the model's trim itself,
+       since benches share no results, and a fixed-clock run of the length
+       that ``make charge`` uses costs about 420 s of CPU. Fifteen such trims
+       and the model bench's runs at three temperatures would add about 105
+       minutes to a CI that already took 51 minutes.
+     - serious
+     - The fixed-clock run is cut to the bias settling (2 us) and one
+       16-clock window and is read on the per-period law's slope, so one run
+       serves a condition. The trim needs the 27 C run only. The confirm
+       runs start at the model's lock point and stop at 8 us.
+     - CI wall and CPU time in the README
+   * - 31
+     - At typ the transistors gave -0.028% at grid code 2560, so 16 MHz lay
+       about two codes below it. A model 0.03% high would trim to 2562, and
+       both grid codes around it would then lie below 16 MHz.
+     - serious
+     - R1 is 0.65% longer (rppd units of 2.82 um, its rhigh strip 1.73 um),
+       which moved the transistors' 16 MHz at typ to about code 2521, 0.52%
+       of frequency from grid code 2560.
+     - ``trim_confirm`` row at every corner (``bracket_margin_pct``)
+   * - 32
+     - A 40 us model run holds 160 modulator clocks, so a code that is not a
+       multiple of 256 is read off its density by up to 1/160, about 0.4% of
+       frequency. From reset, codes 2535 to 2559 all give 99 ones in 160
+       clocks, and the search could end 19 codes off.
+     - serious
+     - Every trial code is read over whole pattern periods after the model
+       locks (up to 4096 modulator clocks), twice, and the two reads must
+       agree.
+     - ``model`` bench's trimmed code; ``tests/test_model.py``; ``trim_confirm``
+   * - 33
+     - The chopper term is measured at one code, but the swaps fall on
+       pattern clocks 8 and 16, and R2 is out in clock 8 at grid codes 256,
+       768, 1280 and 1792 and in at the others. At slow the confirm pair is
+       1024 and 1280, so the model would read one of them about 0.06% off.
+     - minor
+     - The model applies the term as a charge at each swap, scaled by v_f's
+       slope in that clock (R2 in or out).
+     - ``model_agreement`` row at each confirm code
