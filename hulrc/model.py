@@ -250,13 +250,19 @@ def range_spare_pct(params, folder, target=TARGET_HZ):
 
 @dataclass(frozen=True)
 class LoopGain:
-    gain: float           # integrator's unity-gain angular frequency without pole or delay, rad/s
+    gain: float           # integrator's unity-gain angular frequency without the pole, rad/s
     pole: float           # v_f's pole, rad/s
-    delay: float          # clk_sc sampling delay, s
 
 
 def loop_gain(params, code):
-    """The loop's pieces at the law's lock: VCO gain, divider, dV_f/df and the integrator."""
+    """The loop's pieces at the law's lock: VCO gain, divider, dV_f/df and the integrator.
+
+    There is no sampling delay. Each charge sharing follows a VCO edge, so the
+    rate of the shares, and v_f's charge with it, follows the VCO's frequency
+    at once, as an FM pulse train does. open_loop on the model's own step puts
+    the excess phase over the pole alone within a few tenths of a degree up to
+    1 MHz, where half a clk_sc period of delay would add 20 degrees at 450 kHz.
+    """
     params.check()
     blocks = law_blocks(params)
     frequency = law_frequency(params, code)
@@ -282,21 +288,21 @@ def loop_gain(params, code):
     decay = np.mean(np.log(params.c_f / capacitance) - half / (resistance * capacitance))
     pole = -decay / half
 
-    # The period that v_c sets reaches v_f only at the next charge sharing, so
-    # we take half a clk_sc period of delay, the hold of a sample each period.
     gain = vco_gain / DIVIDE * vf_gain * params.gm / params.c_int
-    return LoopGain(gain=float(gain), pole=float(pole), delay=1.0 / f_sc / 2.0)
+    return LoopGain(gain=float(gain), pole=float(pole))
+
+
+def crossing_rad(pieces):
+    """Where gain / (w sqrt(1 + (w/p)^2)) falls to one, rad/s."""
+    if not all(math.isfinite(value) and value > 0 for value in (pieces.gain, pieces.pole)):
+        raise ValueError(f"loop pieces {pieces} are not positive")
+    p2 = pieces.pole ** 2
+    return math.sqrt(p2 / 2.0 * (math.sqrt(1.0 + 4.0 * pieces.gain ** 2 / p2) - 1.0))
 
 
 def margin_deg(pieces):
-    """Phase margin of gain/s with one pole and a delay, in degrees."""
-    if not all(math.isfinite(value) and value > 0 for value in (pieces.gain, pieces.pole)):
-        raise ValueError(f"loop pieces {pieces} are not positive")
-    # |L| = gain / (w sqrt(1 + (w/p)^2)) = 1
-    p2 = pieces.pole ** 2
-    crossing = math.sqrt(p2 / 2.0 * (math.sqrt(1.0 + 4.0 * pieces.gain ** 2 / p2) - 1.0))
-    phase = -90.0 - math.degrees(math.atan(crossing / pieces.pole)) - math.degrees(crossing * pieces.delay)
-    return 180.0 + phase
+    """Phase margin of gain/s with one pole, in degrees."""
+    return 90.0 - math.degrees(math.atan(crossing_rad(pieces) / pieces.pole))
 
 
 def phase_margin_deg(params, code):
@@ -354,3 +360,120 @@ def long_record(params, code, folder, duration=RECORD_S):
         frame_target_ns=timing_error(out, TARGET_HZ, UART_FRAME_S) * 1e9,
         record_mean_ns=timing_error(out, mean, out[-1] - out[0]) * 1e9,
         record_target_ns=timing_error(out, TARGET_HZ, out[-1] - out[0]) * 1e9)
+
+
+def open_loop(params, code, frequency, amplitude=0.1e-3, clocks=256):
+    """The loop gain at one frequency, measured on the model's own step with the loop broken at v_c.
+
+    v_c is driven with its lock point plus a sine, and the fundamental of the
+    OTA's current, integrated on C_int, is taken against the drive's. Two runs
+    with opposite signs of the sine are subtracted, so the bitstream's ripple
+    and any ramp from a small mean error drop out. Each run settles over one
+    record and reads the next, `clocks` clk_sc periods long, which must hold
+    whole pattern periods and whole periods of the sine. The chopper and the
+    offset are inputs of the loop and are left out.
+    """
+    params.check()
+    bits = per_period.pattern(code)
+    if clocks < 1 or clocks % bits.size:
+        raise ValueError(f"{clocks} clocks do not hold whole periods of code {code}'s {bits.size}-clock pattern")
+    locked_hz = law_frequency(params, code)
+    record = clocks * DIVIDE / locked_hz
+    cycles = frequency * record
+    if not (amplitude > 0 and frequency > 0 and abs(cycles - round(cycles)) < 1e-6 and round(cycles) >= 1):
+        raise ValueError(f"{frequency:g} Hz does not fit whole periods in {clocks} clocks")
+    control = np.asarray(params.vco_control, dtype=float)
+    hz = np.asarray(params.vco_hz, dtype=float)
+    v_lock = float(np.interp(locked_hz, hz, control))
+    omega = 2 * math.pi * frequency
+    capacitance = params.c_f + params.c_s
+
+    def fundamental(sign):
+        def drive(t):
+            return v_lock + sign * amplitude * math.sin(omega * t) if t > 0 else v_lock
+
+        # start in the periodic steady state at the lock point
+        v_f = per_period.mean_vf(locked_hz, law_blocks(params), bits)
+        accumulator = half = clk_sc = bit = 0
+        now = -clocks * DIVIDE / locked_hz
+        total = 0j
+        while now < 2 * record:
+            half ^= 1
+            if half == 0:
+                clk_sc ^= 1
+                v_f = (params.c_f * v_f + params.c_s * params.q_s) / capacitance
+                if clk_sc:
+                    accumulator += code
+                    bit, accumulator = int(accumulator >= per_period.CODES), accumulator % per_period.CODES
+            tau = (params.r_in if bit else params.r_out) * capacitance
+            period = 1 / np.interp(drive(now), control, hz)
+            for _ in range(3):
+                period = 1 / np.interp(drive(now + period / 2), control, hz)
+
+            # v_f's share of the fundamental over the part of this step inside the record
+            start, end = max(now, record), min(now + period, 2 * record)
+            if end > start:
+                rate = 1 / tau + 1j * omega
+                first = v_f * math.exp(-(start - now) / tau) * np.exp(-1j * omega * start)
+                total += first * (1 - np.exp(-(end - start) * rate)) / rate
+            v_f *= math.exp(-period / tau)
+            now += period
+        return 2 / record * total
+
+    # v_c's return: -Gm v_f / (s C_int) against the sine's phasor, -j A
+    v_f_phasor = (fundamental(1) - fundamental(-1)) / 2
+    returned = -params.gm * v_f_phasor / (1j * omega * params.c_int)
+    return complex(-returned / (-1j * amplitude))
+
+
+@dataclass(frozen=True)
+class Margin:
+    crossing: float       # unity-gain frequency, Hz
+    margin: float         # phase margin, degrees
+
+
+def measured_margin(params, code, clocks=None):
+    """Unity-gain frequency and phase margin from open_loop, interpolated between whole-period frequencies.
+
+    The sine is stepped up in whole periods of the record until the gain
+    falls below one. A sine at half the pattern's frequency, or a multiple of
+    it, meets the bitstream's sidebands, so those steps are skipped.
+    """
+    size = per_period.pattern(code).size
+    clocks = math.lcm(size, 1024) if clocks is None else clocks
+    if clocks < 1 or clocks % size:
+        raise ValueError(f"{clocks} clocks do not hold whole periods of code {code}'s {size}-clock pattern")
+    record = clocks * DIVIDE / law_frequency(params, code)
+    alias = clocks // size / 2
+
+    def gain(cycles):
+        return open_loop(params, code, cycles / record, clocks=clocks)
+
+    def usable(cycles):
+        return cycles + 1 if (cycles / alias) % 1 == 0 else cycles
+
+    # double the sine's cycles until the gain falls below one, then bisect
+    low = 1
+    if abs(gain(low)) <= 1:
+        raise ValueError(f"the loop gain is below one at {1 / record:g} Hz, the record's lowest frequency")
+    high = usable(2)
+    while abs(gain(high)) > 1:
+        low = high
+        high = usable(high * 2)
+        if high > clocks * 4:
+            raise ValueError("the loop gain does not fall below one within the sampling rate")
+    while high - low > 1:
+        middle = usable((low + high) // 2)
+        if middle >= high:
+            break
+        if abs(gain(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+
+    # |L| and phase interpolated on log frequency
+    below, above = gain(low), gain(high)
+    share = math.log(abs(below)) / (math.log(abs(below)) - math.log(abs(above)))
+    crossing = math.exp(math.log(low) + share * (math.log(high) - math.log(low))) / record
+    phase = np.angle(below) + share * float(np.angle(above / below))
+    return Margin(crossing=float(crossing), margin=float(180 + math.degrees(phase)))

@@ -162,17 +162,21 @@ def test_range_spare_reads_both_ends(folder):
     assert top > 30 and bottom > 15
 
 
-def test_margin_of_an_integrator_with_a_pole_and_a_delay():
-    # pole far and no delay: a bare integrator
-    assert model.margin_deg(model.LoopGain(gain=1e6, pole=1e12, delay=0.0)) == pytest.approx(90.0, abs=1e-3)
+def test_margin_of_an_integrator_with_a_pole():
+    # pole far: a bare integrator
+    assert model.margin_deg(model.LoopGain(gain=1e6, pole=1e12)) == pytest.approx(90.0, abs=1e-3)
 
     # against a numerical search of |L| = 1
-    pieces = model.LoopGain(gain=2e6, pole=3e6, delay=100e-9)
+    pieces = model.LoopGain(gain=2e6, pole=3e6)
     omega = np.logspace(5, 8, 200001)
-    loop = pieces.gain / (1j * omega) / (1 + 1j * omega / pieces.pole) * np.exp(-1j * omega * pieces.delay)
+    loop = pieces.gain / (1j * omega) / (1 + 1j * omega / pieces.pole)
     crossing = np.argmin(np.abs(np.abs(loop) - 1))
-    expected = 180 + math.degrees(np.unwrap(np.angle(loop))[crossing])
-    assert model.margin_deg(pieces) == pytest.approx(expected, abs=0.01)
+    assert model.crossing_rad(pieces) == pytest.approx(omega[crossing], rel=1e-4)
+    assert model.margin_deg(pieces) == pytest.approx(180 + math.degrees(np.angle(loop[crossing])), abs=0.01)
+
+    for pieces in (model.LoopGain(gain=0.0, pole=3e6), model.LoopGain(gain=2e6, pole=math.nan)):
+        with pytest.raises(ValueError):
+            model.margin_deg(pieces)
 
 
 def test_loop_gain_pieces():
@@ -185,7 +189,6 @@ def test_loop_gain_pieces():
     share = 2 * f_sc * params.r_out * params.c_s
     vf_gain = params.q_s * 2 * params.r_out * params.c_s / (1 + share) ** 2
     assert pieces.gain == pytest.approx(50e6 / 4 * vf_gain * params.gm / params.c_int, rel=2e-3)
-    assert pieces.delay == pytest.approx(1 / f_sc / 2, rel=1e-12)
 
     # v_f's pole from one half period's decay with R_REF at r_out
     typ = model.loop_gain(TYP, 0)
@@ -196,8 +199,42 @@ def test_loop_gain_pieces():
 
 
 def test_phase_margin_falls_with_gm():
-    assert 45 < model.phase_margin_deg(TYP, 2560) < 90
-    assert model.phase_margin_deg(dataclasses.replace(TYP, gm=80e-6), 2560) < 45
+    typ = model.phase_margin_deg(TYP, 2560)
+    assert 55 < typ < 75
+    assert model.phase_margin_deg(dataclasses.replace(TYP, gm=4 * TYP.gm), 2560) < typ - 15
+
+
+def test_open_loop_starts_as_the_integrator():
+    # one cycle in 1024 clocks, about 3.9 kHz: |L| is gain / w and the phase
+    # lags 90 degrees and a little of the pole
+    pieces = model.loop_gain(TYP, 2560)
+    frequency = model.law_frequency(TYP, 2560) / 4 / 1024
+    omega = 2 * math.pi * frequency
+    loop = model.open_loop(TYP, 2560, frequency, clocks=1024)
+    assert abs(loop) == pytest.approx(pieces.gain / omega, rel=3e-3)
+    assert math.degrees(np.angle(loop)) == pytest.approx(-90 - math.degrees(math.atan(omega / pieces.pole)), abs=0.1)
+
+
+@pytest.mark.parametrize("gm", [20e-6, 50e-6])
+def test_measured_margin_agrees_with_the_formula(gm):
+    params = dataclasses.replace(TYP, gm=gm)
+    measured = model.measured_margin(params, 2560)
+    pieces = model.loop_gain(params, 2560)
+    assert measured.crossing == pytest.approx(model.crossing_rad(pieces) / (2 * math.pi), rel=5e-3)
+    assert measured.margin == pytest.approx(model.margin_deg(pieces), abs=0.5)
+
+
+def test_open_loop_refuses_a_record_that_is_not_whole():
+    frequency = model.law_frequency(TYP, 2560) / 4 / 256
+    for code, hz, clocks in ((2560, frequency * 1.5, 256), (2560, frequency, 252), (2535, frequency, 256)):
+        with pytest.raises(ValueError):
+            model.open_loop(TYP, code, hz, clocks=clocks)
+    with pytest.raises(ValueError):
+        model.open_loop(TYP, 2560, frequency, amplitude=0.0, clocks=256)
+    with pytest.raises(ValueError):
+        model.measured_margin(dataclasses.replace(TYP, gm=1e-9), 2560)
+    with pytest.raises(ValueError):
+        model.measured_margin(TYP, 2560, clocks=100)
 
 
 def test_window_deviation_picks_the_furthest_window():
