@@ -63,10 +63,13 @@ def main():
     # the trimmed code at each temperature
     locked = {temp: model.locked(sets[temp], code, folder) for temp in TEMPERATURES}
     margins = {temp: model.phase_margin_deg(sets[temp], code) for temp in TEMPERATURES}
+    measured_margins = {temp: model.measured_margin(sets[temp], code) for temp in TEMPERATURES}
     for temp in TEMPERATURES:
         label = tag(temp)
         print(f"locked_mhz_{label} = {locked[temp].frequency / 1e6:.6f}")
         print(f"phase_margin_deg_{label} = {margins[temp]:.2f}")
+        print(f"phase_margin_measured_deg_{label} = {measured_margins[temp].margin:.2f}")
+        print(f"loop_crossing_khz_{label} = {measured_margins[temp].crossing / 1e3:.1f}")
     print(f"phase_margin_deg = {measure.smallest(margins.values()):.2f}")
     cold, room_hz, hot = (locked[temp].frequency for temp in TEMPERATURES)
     print(f"drift_cold_pct = {measure.error_pct(cold, room_hz):.4f}")

@@ -436,21 +436,24 @@ def measured_margin(params, code, clocks=None):
     """Unity-gain frequency and phase margin from open_loop, interpolated between whole-period frequencies.
 
     The sine is stepped up in whole periods of the record until the gain
-    falls below one. A sine at half the pattern's frequency, or a multiple of
-    it, meets the bitstream's sidebands, so those steps are skipped.
+    falls below one. A sine at a multiple of half the pattern's frequency
+    meets the bitstream's sidebands at its own frequency, so those steps are
+    skipped, and the record holds four pattern periods or more to leave steps
+    between them.
     """
     size = per_period.pattern(code).size
-    clocks = math.lcm(size, 1024) if clocks is None else clocks
-    if clocks < 1 or clocks % size:
-        raise ValueError(f"{clocks} clocks do not hold whole periods of code {code}'s {size}-clock pattern")
+    clocks = math.lcm(size, 1024) * max(1, 4 * size // math.lcm(size, 1024)) if clocks is None else clocks
+    if clocks % size or clocks // size < 4:
+        raise ValueError(f"{clocks} clocks do not hold four or more whole periods of code {code}'s "
+                         f"{size}-clock pattern")
     record = clocks * DIVIDE / law_frequency(params, code)
-    alias = clocks // size / 2
+    periods = clocks // size
 
     def gain(cycles):
         return open_loop(params, code, cycles / record, clocks=clocks)
 
     def usable(cycles):
-        return cycles + 1 if (cycles / alias) % 1 == 0 else cycles
+        return cycles + 1 if 2 * cycles % periods == 0 else cycles
 
     # double the sine's cycles until the gain falls below one, then bisect
     low = 1

@@ -215,11 +215,12 @@ def test_open_loop_starts_as_the_integrator():
     assert math.degrees(np.angle(loop)) == pytest.approx(-90 - math.degrees(math.atan(omega / pieces.pole)), abs=0.1)
 
 
-@pytest.mark.parametrize("gm", [20e-6, 50e-6])
-def test_measured_margin_agrees_with_the_formula(gm):
+@pytest.mark.parametrize("gm, code", [(20e-6, 2560), (50e-6, 2560), (31e-6, 2516)])
+def test_measured_margin_agrees_with_the_formula(gm, code):
+    # code 2516 has a 1024-clock pattern, whose sidebands meet every other step of the sine
     params = dataclasses.replace(TYP, gm=gm)
-    measured = model.measured_margin(params, 2560)
-    pieces = model.loop_gain(params, 2560)
+    measured = model.measured_margin(params, code)
+    pieces = model.loop_gain(params, code)
     assert measured.crossing == pytest.approx(model.crossing_rad(pieces) / (2 * math.pi), rel=5e-3)
     assert measured.margin == pytest.approx(model.margin_deg(pieces), abs=0.5)
 
