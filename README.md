@@ -337,8 +337,20 @@ near lock and is then read twice over whole pattern and chop periods (64 clocks
 at a grid code, up to 4096 at others). The two reads must agree within 2 ppm.
 The trim binary-searches the 12-bit code on it, and the phase margin comes
 from the same block values (VCO gain from the law's slope, the divider, dV_f/df
-from the per-period law, the OTA's integrator, v_f's pole and half a clk_sc
-period of delay).
+from the per-period law, the OTA's integrator and v_f's pole).
+
+The loop has no sampling delay. Every charge sharing follows a VCO edge, so
+the rate of the shares, and with it the charge into v_f, follows the VCO's
+frequency at once. We check the formula against the model's own step with the
+loop broken at v_c (`model.open_loop`). v_c is driven with its lock point plus
+a 0.1 mV sine, and the fundamental of the OTA's current, integrated on C_int,
+is taken over whole periods of the sine and the bitstream. Two runs with
+opposite signs of the sine are subtracted, which removes the bitstream's ripple
+and the ramp from any mean error. At typ, from 60 kHz to 1.1 MHz at code 2560, the measured loop gain
+lies within 0.3 degrees and 0.11% of the integrator with v_f's pole alone, and a
+half-period delay (125 ns) would have cost 20 degrees at the crossing. A 3 mV
+step of v_c in the model undershoots by 10.6% at typ and 27 C, against 11.8%
+for the same linear loop without delay and 35% with it.
 
 With block values typed in from this README's typical figures (R_REF 37.8 and
 67.1 kOhm, C_S 0.75 pF, C_F 5.2 pF, C_int 10.3 pF, Gm 20 uS, q_s = vdd, a VCO
@@ -349,7 +361,7 @@ law of 8 to 74 MHz from 0.25 to 0.95 V), not from block runs, the model gives:
 | code 0 (MHz) | 22.132484 | 22.132484 |
 | code 2560 (MHz) | 15.958510 | 15.917816 |
 | trimmed code | 2543 | 2526 |
-| phase margin at 2560 (deg) | 63.9 | |
+| phase margin at 2560 (deg) | 72.8 | |
 | CPU time of the trim (s) | 0.42 | |
 
 At code 2560 the loop's response to the bitstream puts the model 0.256% above
@@ -396,15 +408,19 @@ model's 1 ms record. At typ it gave:
 | charge balance, OTA lock (MHz) | 15.7839, 15.8236 | 15.8163, 15.8661 | 15.7948, 15.8537 |
 | v_c at 16 MHz (V) | 0.4847 | 0.4636 | 0.4469 |
 | model at code 2550 (MHz) | 15.9678 | 16.0005 | 15.9798 |
-| phase margin (deg) | 30.66 | 35.09 | 39.17 |
+| phase margin, formula (deg) | 52.39 | 54.88 | 57.24 |
+| phase margin, measured on the model (deg) | 52.20 | 54.71 | 57.08 |
+| loop crossing, measured (kHz) | 477.1 | 435.6 | 397.3 |
 
 The model trims to 2550 (grid code 2560) against the law's 2535, the code
 range has 38.3% to spare at code 0 and 22.5% at code 4095, and the drift is
 -0.204% at -40 C and -0.129% at 85 C. The segment weights at 27 C are 35.193
 (R1), 29.083 (R2) and 0.154 kOhm (R3). The switches' off-state leakage,
 summed over R_REF's switches, is 14.9 pA at 27 C and 206 pA at 85 C, against
-about 4.5 uA in R_REF. The phase margin misses the stability row's 45 degrees
-at every temperature and stands in `signoff/pending`.
+about 4.5 uA in R_REF. The last three rows of the table come from a later run
+at typ on block values within 0.7% of those above, where the model trims to
+2516. With the half-period delay that the formula used to carry, the same run
+gave 30.65, 35.08 and 39.16 degrees.
 
 The runs of the three temperatures go side by side. At typ, on a machine that
 other jobs shared, a fixed-clock run took 187 to 208 s of CPU, the VCO ramp
