@@ -346,9 +346,10 @@ loop broken at v_c (`model.open_loop`). v_c is driven with its lock point plus
 a 0.1 mV sine, and the fundamental of the OTA's current, integrated on C_int,
 is taken over whole periods of the sine and the bitstream. Two runs with
 opposite signs of the sine are subtracted, which removes the bitstream's ripple
-and the ramp from any mean error. At typ, from 60 kHz to 1.1 MHz at code 2560, the measured loop gain
-lies within 0.3 degrees and 0.11% of the integrator with v_f's pole alone, and a
-half-period delay (125 ns) would have cost 20 degrees at the crossing. A 3 mV
+and the ramp from any mean error. At typ, from 60 kHz to 1.1 MHz at code
+2560, the measured loop gain lies within 0.3 degrees and 0.11% of the
+integrator with v_f's pole alone, and a half-period delay (125 ns) would have
+cost 20 degrees at the crossing. A 3 mV
 step of v_c in the model undershoots by 10.6% at typ and 27 C, against 11.8%
 for the same linear loop without delay and 35% with it.
 
