@@ -72,6 +72,10 @@ echo "leak_source_{switch} = $&source_{switch}"
 OTA_DECK = """* hulrc OTA of the core: Gm and offset in each static chop state, capacitance on v_c
 {includes}
 .param vdd={vdd}
+
+* Without a shunt on the extracted resistor joints the operating point fails at
+* ss -40 C, and every sweep point falls back to a transient one.
+.option rshunt=1e12
 vdd vdd 0 {{vdd}}
 xbias vdd 0 pbias nsink pcas fref hulrc_ota_bias
 xvref vdd 0 v_ref hulrc_vref
