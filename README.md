@@ -377,7 +377,12 @@ parameter but two comes from block runs at each temperature. q_s and the
 chopper term are taken on a quadratic in temperature through the three
 fixed-clock runs at -40, 27 and 85 C, as the sweep prints. The curves go to
 `build/sweep` and `benches/plot_sweep.py` draws them into
-`doc/plots/model_sweep.png`.
+`doc/plots/model_sweep.png`. At typ (code 2550) the model peaks at 30 C,
+0.001% above 27 C, and falls to -0.204% at -40 C and -0.129% at 85 C, so
+the stretch row's ±0.15% is missed at the cold end. The typ sweep took 25
+minutes on the shared machine. Slow and fast have not been swept.
+
+![model over temperature](doc/plots/model_sweep.png)
 
 ## Set-up and use
 
