@@ -76,5 +76,8 @@ def run(corner, code, name, vdd, temp, frequency, control, settle, clocks, chop_
         initial=initial, stop=stop, start=stop - window)
     folder = loop.run_folder(corner, name)
     text, cpu = sim.run(folder, name, deck)
+    lowered = text.lower()
+    if lowered.count("transient op started") != lowered.count("transient op finished successfully"):
+        raise sim.SimulationError(f"{name}: the operating point did not converge ({folder})")
     value = sim.figures(text, ["charge_vf", "charge_vref", "charge_ota"])
     return value["charge_vf"] - value["charge_vref"], value["charge_ota"], cpu

@@ -254,6 +254,17 @@ def ota_crossing(v_in, current, v_ref, fit=GM_FIT):
     return zero - v_ref, float(gm)
 
 
+def transient_op_finished(text):
+    """Every fallback to a transient operating point in this log reached its end.
+
+    Below about -25 C at typ Newton fails on the OTA deck and ngspice steps
+    to the operating point by a transient, which is a DC solution once it
+    finishes. The deck holds no latch that such a start could leave undecided.
+    """
+    lowered = text.lower()
+    return lowered.count("transient op started") == lowered.count("transient op finished successfully")
+
+
 def tag(temp, vdd):
     return f"{temp:g}_{vdd * 100:.0f}".replace("-", "m")
 
@@ -265,6 +276,8 @@ def segments(corner, temp, vdd, folder):
     deck = SEGMENTS_DECK.format(includes=corner.includes(*loop.LEVELS), vdd=vdd, temp=temp, leakage=leakage)
     name = f"{folder}_segments"
     text, cpu = sim.run(loop.run_folder(corner, name), name, deck)
+    if loop.op_failed(text):
+        raise sim.SimulationError(f"{name}: the operating point did not converge")
     names = ["segment_all", "segment_no1", "segment_no2", "segment_no3"]
     names += [f"leak_{end}_{switch}" for switch in devices for end in ("drain", "source")]
     value = sim.figures(text, names)
@@ -300,6 +313,8 @@ def ota_run(corner, temp, vdd, control, folder):
     name = f"{folder}_ota"
     run_folder = loop.run_folder(corner, name)
     text, cpu = sim.run(run_folder, name, deck)
+    if not transient_op_finished(text):
+        raise sim.SimulationError(f"{name}: the operating point did not converge ({run_folder})")
     value = sim.figures(text, ["ota_v_ref", "ota_c_int"])
     states = []
     for state in (0, 1):

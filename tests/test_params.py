@@ -175,3 +175,9 @@ def test_law_table_refuses_a_garbled_law():
         params.law_table([0.3, 0.4], [2e6, 1e6])
     with pytest.raises(ValueError):
         params.law_table([0.3, 0.4, 0.5], [1e6, float("nan"), 3e6])
+
+
+def test_transient_operating_point_must_finish():
+    assert params.transient_op_finished("Doing analysis at TEMP = 27\nop done\n")
+    assert params.transient_op_finished("Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert not params.transient_op_finished("Note: Transient op started\nWarning: transient op failed\n")
