@@ -380,7 +380,10 @@ fixed-clock runs at -40, 27 and 85 C, as the sweep prints. The curves go to
 `doc/plots/model_sweep.png`. At typ (code 2550) the model peaks at 30 C,
 0.001% above 27 C, and falls to -0.204% at -40 C and -0.129% at 85 C, so
 the stretch row's ±0.15% is missed at the cold end. The typ sweep took 25
-minutes on the shared machine. Slow and fast have not been swept.
+minutes on the shared machine. At -25 and -30 C Newton found no operating
+point for the OTA run and ngspice reached it by its transient fallback,
+which finished, so those Gm and C_int values stand. Slow and fast have
+not been swept.
 
 ![model over temperature](doc/plots/model_sweep.png)
 
