@@ -11,11 +11,11 @@ from hulrc import loop, measure, model, params, sim, trim  # noqa: E402
 
 ROOM = 27.0
 
-# Started at the model's lock point, the window ending at 8 us is read. On
-# near-lock runs started 33 mV off in v_c (typ, codes 2304 and 2560) the
-# window ending at 8 us was within 0.011% of the one ending at 10 us.
-STOP = 8e-6
-SETTLE = 3.5e-6
+# Near-lock runs from the model's lock point still ring at 8 us (the window
+# ending there read 0.08 to 0.10% off the one ending at 7 us at slow), so
+# they run to 10 us like the drift and supply runs.
+STOP = 10e-6
+SETTLE = 5e-6
 
 
 def main():
