@@ -274,7 +274,7 @@ covers it.
      - The fixed-clock run is cut to the bias settling (2 us) and one
        16-clock window and is read on the per-period law's slope, so one run
        serves a condition. The trim needs the 27 C run only. The confirm
-       runs start at the model's lock point and stop at 8 us.
+       runs start at the model's lock point.
      - CI wall and CPU time in the README
    * - 31
      - At typ the transistors gave -0.028% at grid code 2560, so 16 MHz lay

@@ -339,6 +339,43 @@ Chopper kick over temperature
    specification, so the change waits until the specification is built.
    One attempt is recorded, and the item stays listed.
 
+Model and trim
+--------------
+
+Phase margin with a sampling delay
+   The first phase margin formula took the loop as the OTA's integrator, the
+   VCO's gain, the divider, dV_f/df from the per-period law and v_f's pole,
+   with half a clk_sc period (125 ns) of delay for the hold of a sample. On
+   block runs at typ it gave 30.7, 35.1 and 39.2 degrees at -40, 27 and 85 C.
+   The loop gain measured on the model with the loop broken at v_c (a 0.1 mV
+   sine on v_c, the fundamental of the OTA's current over whole periods of
+   the sine and the bitstream) matched the integrator with v_f's pole alone
+   within 0.3 degrees and 0.11% from 60 kHz to 1.1 MHz. Every charge sharing
+   follows a VCO edge, so the charge into v_f follows the VCO's frequency at
+   once and there is no hold. The delay is gone from the formula, which now
+   gives 52.4, 54.9 and 57.2 degrees at typ, and the model bench prints the
+   measured margin beside it.
+
+OTA parameter run failed its operating point at ss -40 C
+   The model bench's OTA run (DC sweeps of the core's OTA with the output
+   held) found no operating point at slow and -40 C. Newton, gmin and source
+   stepping failed and ngspice fell back to a transient operating point at
+   every sweep point, which ran past 700 s of CPU. The extracted resistor
+   joints need a shunt at -40 C, as the OTA offset and noise decks already
+   found, so the deck sets rshunt to 1e12. The run then took 4.7 s at slow
+   -40 C. The bench also refuses a log whose fallback did not finish.
+
+Model against transistors
+   The agreement row allows 0.2% and the plan aims at 0.05%. On the confirm
+   runs the model reads 0.06% high at code 2304 and 0.19% low at code 2560
+   at typ, and 0.18% and 0.11% low at codes 1024 and 1280 at slow. At typ
+   and code 2560 the clk_sc periods over one pattern swing by 5.7% rms in
+   the model and 5.8% in the transistors, but four of the eight clocks of
+   the half pattern differ by 1.5 to 4.8% of a period. Our guess is that
+   the loop's response to the bitstream differs, for example through the
+   VCO's delay in following v_c, which the model's static law leaves out.
+   No run has isolated it yet.
+
 OTA
 ---
 
