@@ -371,10 +371,24 @@ Model against transistors
    at typ, and 0.18% and 0.11% low at codes 1024 and 1280 at slow. At typ
    and code 2560 the clk_sc periods over one pattern swing by 5.7% rms in
    the model and 5.8% in the transistors, but four of the eight clocks of
-   the half pattern differ by 1.5 to 4.8% of a period. Our guess is that
-   the loop's response to the bitstream differs, for example through the
-   VCO's delay in following v_c, which the model's static law leaves out.
-   No run has isolated it yet.
+   the half pattern differ by 1.5 to 4.8% of a period.
+
+   A first-order lag on the VCO's control, tried in a scratch copy of the
+   model, is not the cause: 50 ns moved code 2560 by +0.10% and code 2304 by
+   +0.05%, which leaves the two codes as far apart as before. We then took
+   the chopper away on both sides at typ and code 2560. Near-lock transistor
+   runs with the chopper held in either static state (scratch runs by hand
+   to 10 us from the model's lock point on commit 9a3aa90, with hulrc_top's
+   chop nets tied to the rails, not part of CI) gave 15.845309 and 15.845789 MHz, a mean of 15.845549
+   MHz, and the model with neither the chopper term nor the raw offset gives
+   15.834441 MHz, 0.070% low. With the chopper running the transistors run
+   0.447% above their static mean (15.91616 MHz) and the model 0.331% above
+   its own (15.88690 MHz). So about 0.12% of the 0.18% comes from the
+   chopper term, which is larger in the loop than on the fixed clock, and
+   0.07% from the rest of the loop. Our guess for the first is that the
+   charge per swap follows v_f - V_REF at the swap instant, which the loop's
+   uneven periods move, while the model scales a charge fixed on the fixed
+   clock. No run has shown it yet.
 
 OTA
 ---

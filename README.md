@@ -153,6 +153,7 @@ built yet, are listed in `signoff/pending`, which CI prints.
 | hulrc_ota_bias | xschem/hulrc_ota_bias.sch | constant-gm bias with start-up, and the nsink, pcas and fref branches for hulrc_ota, fref held by 0.7 pF |
 | hulrc_dsm | rtl/hulrc_dsm.sv | 12-bit first-order delta-sigma modulator |
 | hulrc_logic | rtl/hulrc_logic.sv | the logic clocked by clk_sc: hulrc_dsm and the 4-bit chop count |
+| hulrc_model | model/hulrc_model.sv | real-number model of the loop around hulrc_logic, one step a VCO period |
 | hulrc_core | spice/hulrc_core.spice, layout/hulrc_core.tcl | hulrc_ota and hulrc_sc, drawn and extracted |
 | hulrc_top | spice/hulrc_top.spice | the loop, with cparasitic wire loads on the nets between blocks |
 
@@ -309,146 +310,110 @@ release (CI run of commit 6a759dc, extracted core). Logic on clk_out must be hel
 
 ## Trim
 
-The code is trimmed at 27 C. Until the model exists, `hulrc/trim.py`
-binary-searches the code on the per-period law of the loop, with R_REF (R2 in
-and out), C_S, C_F and V_REF taken from a block run at the same corner inside
-the bench. Transistor runs use the grid code, the multiple of 256 nearest the
-trimmed code, whose bitstream repeats every 16 modulator clocks. Frequency is
-the mean over such a 16-clock (4 us) window.
+The code is trimmed once at 27 C. `hulrc/trim.py` and `hulrc/model.py`
+binary-search the 12-bit code on the real-number model below, with every
+parameter taken from block runs at the bench's own corner and supply, and
+each trial code is read over whole periods of its bitstream after the model
+locks (up to 4096 modulator clocks, since a code that is not a multiple of 256
+repeats only every 4096/gcd(code, 4096) clocks). Each transistor bench (loop,
+startup, drift, supply, confirm) makes its own trim in this way and runs the
+grid code nearest it, the multiple of 256 whose bitstream repeats every 16
+modulator clocks. Frequency is the mean over such a 16-clock (4 us) window.
+
+R1 is 0.65% longer than on the first drawn loop (rppd units of 2.82 um), so
+that the transistors' 16 MHz lies well away from every grid code and the two
+grid codes around the trimmed code bracket it. The confirm bench runs the
+model's trim and then both of those grid codes on transistors near lock at
+27 C, and prints how far 16 MHz lies inside the pair (`bracket_margin_pct`)
+and the model against the transistors at each code (`agreement_pct`).
 
 ## Model
 
 `model/hulrc_model.sv` is a real-number model of the loop, which Verilator
 builds into `build/model/hulrc_model` (`make model`). It takes one step per
-VCO period. At each phase start one C_S shares its charge (it brings q_s, not
-vdd), R_REF discharges v_f exactly over the period with R2 in or out as the
-modulator's bit says, the OTA's current is integrated onto C_int in closed
-form, and the period's length comes from the VCO's law at mid-period. The
-divider and the chop flop are written as hulrc_div4 is, so the swap falls one
-VCO period into the phase. The modulator and the chop count are
-`rtl/hulrc_logic.sv` itself, clocked by the model's clk_sc. The raw offset
-changes sign with the chop state. The chopper term is applied at each swap as
-a charge on C_int, taken from its value as an input offset at the code where
-it was measured and scaled by v_f's slope at V_REF in the swap's clock.
+VCO period:
 
-`hulrc/model.py` writes the block values (`Params`) into the run folder and
-reads what the binary prints. A trial code settles for 160 clk_sc periods from
-near lock and is then read twice over whole pattern and chop periods (64 clocks
-at a grid code, up to 4096 at others). The two reads must agree within 2 ppm.
-The trim binary-searches the 12-bit code on it, and the phase margin comes
-from the same block values (VCO gain from the law's slope, the divider, dV_f/df
-from the per-period law, the OTA's integrator and v_f's pole).
+    phase start:   v_f <- (C_F*v_f + C_S*q_s) / (C_F + C_S)
+    in the phase:  v_f(t) = v_f0 * exp(-t / (R_REF(bit) * (C_F + C_S)))
+    OTA:           C_int * dv_c = Gm * (V_REF + V_os(chop) - v_f(t)) dt
+    VCO:           period = 1 / f_vco(v_c at mid-period)
 
-The loop has no sampling delay. Every charge sharing follows a VCO edge, so
-the rate of the shares, and with it the charge into v_f, follows the VCO's
-frequency at once. We check the formula against the model's own step with the
-loop broken at v_c (`model.open_loop`). v_c is driven with its lock point plus
-a 0.1 mV sine, and the fundamental of the OTA's current, integrated on C_int,
-is taken over whole periods of the sine and the bitstream. Two runs with
-opposite signs of the sine are subtracted, which removes the bitstream's ripple
-and the ramp from any mean error. At typ, from 60 kHz to 1.1 MHz at code
-2560, the measured loop gain lies within 0.3 degrees and 0.11% of the
-integrator with v_f's pole alone, and a half-period delay (125 ns) would have
-cost 20 degrees at the crossing. A 3 mV
-step of v_c in the model undershoots by 10.6% at typ and 27 C, against 11.8%
-for the same linear loop without delay and 35% with it.
+The OTA's current is integrated over the exponential in closed form. The
+modulator and the chop count are `rtl/hulrc_logic.sv` itself, clocked by the
+model's clk_sc, and the divider and chop flop are written as hulrc_div4 is,
+so the swap falls one VCO period into the phase. The raw offset changes sign
+with the chop state. The chopper term is a charge on C_int at each swap,
+taken from its value as an input offset at the code where it was measured
+and scaled by v_f's slope in the swap's clock (R2 in or out).
 
-With block values typed in from this README's typical figures (R_REF 37.8 and
-67.1 kOhm, C_S 0.75 pF, C_F 5.2 pF, C_int 10.3 pF, Gm 20 uS, q_s = vdd, a VCO
-law of 8 to 74 MHz from 0.25 to 0.95 V), not from block runs, the model gives:
-
-| figure | model | per-period law |
-|---|---|---|
-| code 0 (MHz) | 22.132484 | 22.132484 |
-| code 2560 (MHz) | 15.958510 | 15.917816 |
-| trimmed code | 2543 | 2526 |
-| phase margin at 2560 (deg) | 72.8 | |
-| CPU time of the trim (s) | 0.42 | |
-
-At code 2560 the loop's response to the bitstream puts the model 0.256% above
-the law, and this share falls in proportion to Gm.
-
-## Model parameters
-
-The real-number model takes its parameters (`Params` in `hulrc/model.py`)
-from block runs that `hulrc/params.py` makes at the bench's own corner,
-temperature and supply. They are, one run each:
+The parameters (`Params`) come from runs that `hulrc/params.py` makes at the
+bench's corner, temperature and supply:
 
 | run | parameters |
 |---|---|
-| DC and AC of hulrc_rref, hulrc_vref and the core (`hulrc.loop.block_values`) | R_REF with R2 in and out, V_REF, C_S, C_F |
+| DC and AC of hulrc_rref, hulrc_vref and the core | R_REF with R2 in and out, V_REF, C_S, C_F |
 | DC of hulrc_rref with each segment shorted | the weights of R1, R2 and R3, and the off switches' leakage |
 | a 4 us ramp of v_c into hulrc_vco with its divider and clk_out load | the VCO's law, clk_out frequency against v_c |
-| DC sweep of v_f and AC on v_c, core OTA with hulrc_ota_bias, output held where the VCO runs at 16 MHz | Gm, C_int (everything on v_c, the VCO's input included), the raw offset in each static chop state |
-| the fixed-clock arrangement of `make charge`, 2 us and one 16-clock window | q_s and the chopper term |
+| DC sweeps and AC of the core's OTA with hulrc_ota_bias, output held where the VCO runs at 16 MHz | Gm, C_int (the VCO's input included), the raw offset in each static chop state |
+| the fixed-clock arrangement of `make charge`, 2 us of settling and one 16-clock window | q_s and the chopper term |
 
-The fixed-clock run (`hulrc/fixed_clock.py`, shared with `benches/charge.py`)
-is clocked at f0, the per-period law's frequency at the grid code of the law's
-own trim at 27 C, with the OTA's output held at the v_c that the VCO law gives
-for f0. We read it on the law's slope, so one run serves a condition. Its mean
-of v_f against V_REF, divided by the law's d mean(v_f)/df, gives the charge
-balance, and its mean OTA current, divided by -Gm times the same slope, gives
-the OTA's own lock. q_s is the voltage a C_S must bring for the law's mean v_f
-to equal V_REF at the balance, and the chopper term is the law's mean v_f
-at the OTA's lock, with that q_s, less V_REF. At typ a second run 0.4% faster
-put the run's slope 1.5% below the law's (13.77 against 13.98 mV/MHz), which
-moved the balance by 0.012%.
+The fixed-clock run (`hulrc/fixed_clock.py`) is clocked at the per-period
+law's frequency f0 at the grid code of the law's own trim, with the OTA's
+output held at the v_c that the VCO law gives for f0, and R2 driven by the
+modulator. It is read on the law's slope, so one run serves a condition. Its
+mean of v_f against V_REF, divided by the law's d mean(v_f)/df, gives the
+charge balance, and its mean OTA current, divided by -Gm times the same slope,
+gives the OTA's own lock. q_s is the voltage that a C_S must bring for the
+law's mean v_f to equal V_REF at the balance, and the chopper term is the
+law's mean v_f at the OTA's lock, with that q_s, less V_REF.
 
-`benches/model.py` (the model bench) measures the parameters at -40, 27 and
-85 C at the corner's process and supply, trims the model at 27 C and prints
-the code range, the phase margin, the drift at the trimmed code and the
-model's 1 ms record. At typ it gave:
+The phase margin comes from the same parameters: the OTA's integrator
+Gm/(s C_int), the VCO's gain from its law's slope, the divider, dV_f/df from
+the per-period law and v_f's pole. There is no sampling delay in the loop,
+because every charge sharing follows a VCO edge, so the charge into v_f
+follows the VCO's frequency at once. The model bench also measures the loop
+gain on the model itself (`model.open_loop`), with v_c driven by its lock
+point plus a 0.1 mV sine and the fundamental of the OTA's current taken over
+whole periods of the sine and the bitstream, and prints that margin beside the
+formula's.
 
-| figure | -40 C | 27 C | 85 C |
-|---|---|---|---|
-| R_REF, R2 out and in (kOhm) | 37.536, 66.699 | 37.476, 66.559 | 37.542, 66.642 |
-| C_S, C_F (fF) | 760.3, 5862 | 760.4, 5874 | 760.6, 5884 |
-| q_s (V) | 1.2072 | 1.2070 | 1.2068 |
-| Gm (uS), C_int (pF) | 32.10, 10.535 | 31.15, 10.552 | 30.33, 10.573 |
-| chopper term (mV) | 0.561 | 0.703 | 0.832 |
-| charge balance, OTA lock (MHz) | 15.7839, 15.8236 | 15.8163, 15.8661 | 15.7948, 15.8537 |
-| v_c at 16 MHz (V) | 0.4847 | 0.4636 | 0.4469 |
-| model at code 2550 (MHz) | 15.9678 | 16.0005 | 15.9798 |
-| phase margin, formula (deg) | 52.39 | 54.88 | 57.24 |
-| phase margin, measured on the model (deg) | 52.20 | 54.71 | 57.08 |
-| loop crossing, measured (kHz) | 477.1 | 435.6 | 397.3 |
+The model bench (`benches/model.py`) measures the parameters at -40, 27 and
+85 C, trims the model at 27 C, and prints the code range, the phase margin,
+the drift at the trimmed code, and a 1 ms record at the trimmed code, which
+transistor runs cannot reach: the worst 16-clock window against the record's
+mean, and the accumulated timing error over a UART frame (10 bits at 115200
+baud) and over 1 ms. `make sweep` runs the model from -40 to 85 C in 5 C steps
+at each corner (`SWEEP_CORNERS=typ` for one) at the corner's 27 C trimmed code.
+Every parameter but two comes from block runs at each temperature, and q_s and
+the chopper term are taken on a quadratic in temperature through the three
+fixed-clock runs at -40, 27 and 85 C. The curves go to `build/sweep`, and
+`benches/plot_sweep.py` draws them into `doc/plots/model_sweep.png`.
 
-The model trims to 2550 (grid code 2560) against the law's 2535, the code
-range has 38.3% to spare at code 0 and 22.5% at code 4095, and the drift is
--0.204% at -40 C and -0.129% at 85 C. The segment weights at 27 C are 35.193
-(R1), 29.083 (R2) and 0.154 kOhm (R3). The switches' off-state leakage,
-summed over R_REF's switches, is 14.9 pA at 27 C and 206 pA at 85 C, against
-about 4.5 uA in R_REF. The last three rows of the table come from a later run
-at typ on block values within 0.7% of those above, where the model trims to
-2516. With the half-period delay that the formula used to carry, the same run
-gave 30.65, 35.08 and 39.16 degrees.
+## Logic
 
-The runs of the three temperatures go side by side. At typ, on a machine that
-other jobs shared, a fixed-clock run took 187 to 208 s of CPU, the VCO ramp
-76 to 89 s, and the block, segment and OTA runs 9 to 57 s. The whole bench
-took 974 s of CPU in ngspice and about 8 minutes.
-
-`make sweep` runs the model from -40 to 85 C in 5 C steps at each corner
-(`SWEEP_CORNERS=typ` for one) at the corner's 27 C trimmed code. Every
-parameter but two comes from block runs at each temperature. q_s and the
-chopper term are taken on a quadratic in temperature through the three
-fixed-clock runs at -40, 27 and 85 C, as the sweep prints. The curves go to
-`build/sweep` and `benches/plot_sweep.py` draws them into
-`doc/plots/model_sweep.png`. At typ (code 2550) the model peaks at 30 C,
-0.001% above 27 C, and falls to -0.204% at -40 C and -0.129% at 85 C, so
-the stretch row's ±0.15% is missed at the cold end. The typ sweep took 25
-minutes on the shared machine. At -25 and -30 C Newton found no operating
-point for the OTA run and ngspice reached it by its transient fallback,
-which finished, so those Gm and C_int values stand. Slow and fast have
-not been swept.
-
-![model over temperature](doc/plots/model_sweep.png)
+The logic (hulrc_logic, the modulator and the chop count) has its own
+testbench, reset test and flow run, which signoff runs as the command benches
+`dsm` and `flow` (`make dsm`, `make flow`). The testbench runs in Verilator
+and compares the RTL clock by clock with a reference accumulator at every grid
+code and at 240 other codes, a fixed list near both ends of the range and
+around 2560 and then codes from a fixed seed. From reset it checks each bit,
+the number of ones after every clock against the floor and ceiling of
+n·code/4096, and the density over two whole pattern periods. It also checks
+that chop_count is low for the first eight clocks after release and then
+toggles every eight clocks, so for a grid code its edges fall on pattern
+clocks 8 and 16. The reset test runs in Icarus with rst_n unknown at first
+and counts every unknown bit of pdm and chop_count from the moment reset is
+asserted. The flow bench takes hulrc_logic through the kit's stock OpenROAD
+flow with a 40 ns clock, because clk_sc can reach about 22 MHz before the loop
+locks, at the slow and fast corners with a 5% derate, and reads the slack of
+the routed design at each corner.
 
 ## Set-up and use
 
-The machine needs ngspice 45 with d_cosim, Verilator, xschem, Magic, KLayout's
-Python module (under `$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3, and the `signoff` command. Both commands below install the Python
+The machine needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, xschem,
+Magic, KLayout's Python module (under `$PYTHON_EXE`), Yosys and OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3, and the `signoff` command. Both commands below install the Python
 packages of `requirements.txt` when one is missing. `signoff` is the project's
 sign-off tool. It runs the benches at the
 corners and holds every figure to the specification, and only its last line
@@ -465,7 +430,9 @@ The tests:
     make test
 
 `make loop CORNER=slow` runs another corner. `signoff sim signoff/hulrc.toml
-BENCH --corner CORNER` runs any one bench.
+BENCH --corner CORNER` runs any one bench, for example `model` or `confirm`.
+`make dsm` and `make flow` run the logic's benches, and `make sweep` the
+model over temperature.
 
 ## Documents
 
