@@ -353,8 +353,9 @@ Phase margin with a sampling delay
    within 0.3 degrees and 0.11% from 60 kHz to 1.1 MHz. Every charge sharing
    follows a VCO edge, so the charge into v_f follows the VCO's frequency at
    once and there is no hold. The delay is gone from the formula, which now
-   gives 52.4, 54.9 and 57.2 degrees at typ, and the model bench prints the
-   measured margin beside it.
+   gives 52.4, 54.9 and 57.2 degrees at typ and 47.2 degrees at fast and
+   -40 C, the worst (clean-clone CI of commit 0d68b11), and the model bench
+   prints the measured margin beside it.
 
 OTA parameter run failed its operating point at ss -40 C
    The model bench's OTA run (DC sweeps of the core's OTA with the output
@@ -362,13 +363,16 @@ OTA parameter run failed its operating point at ss -40 C
    stepping failed and ngspice fell back to a transient operating point at
    every sweep point, which ran past 700 s of CPU. The extracted resistor
    joints need a shunt at -40 C, as the OTA offset and noise decks already
-   found, so the deck sets rshunt to 1e12. The run then took 4.7 s at slow
-   -40 C. The bench also refuses a log whose fallback did not finish.
+   found, so the deck sets rshunt to 1e12. The run then took 6.7 s of CPU at
+   slow and -40 C in the clean-clone CI of commit 0d68b11. The bench also
+   refuses a log whose fallback did not finish.
 
 Model against transistors
-   The agreement row allows 0.2% and the plan aims at 0.05%. On the confirm
-   runs the model reads 0.06% high at code 2304 and 0.19% low at code 2560
-   at typ, and 0.18% and 0.11% low at codes 1024 and 1280 at slow. At typ
+   The agreement row allows 0.2% and the plan aims at 0.05%. In the confirm
+   bench of the clean-clone CI of commit 0d68b11 the model reads 0.070% high
+   at code 2304 and 0.184% low at code 2560 at typ, 0.190% and 0.119% low at
+   codes 1024 and 1280 at slow, and 0.065% high and 0.018% low at codes 3584
+   and 3840 at fast. At typ
    and code 2560 the clk_sc periods over one pattern swing by 5.7% rms in
    the model and 5.8% in the transistors, but four of the eight clocks of
    the half pattern differ by 1.5 to 4.8% of a period.

@@ -36,29 +36,37 @@ same supply.
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap
 wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
-Every figure below is from one `.ci/run` on a clean clone of commit 755bbb8
-with an empty HOME. The loop benches (loop, startup, drift, supply), the OTA
-decks and the loop-gain bench simulate the drawn core from its extraction
-(capacitance, fingers merged) with every other block from its schematic,
-which the table marks "extracted". The phases and bias start-up decks hold
-no part of the core and are marked "schematic". The supply row runs at 27 C
-at each corner's process.
+Every figure below is from one `.ci/run` on a clean clone of commit 0d68b11
+with an empty HOME. The loop benches (loop, startup, drift, supply, confirm),
+the OTA decks and the loop-gain bench simulate the drawn core from its
+extraction (capacitance, fingers merged) with every other block from its
+schematic, which the table marks "extracted". The model rows come from the
+real-number model, whose parameters come from block runs of the same
+netlists at the same corner. The phases and bias start-up decks hold no part
+of the core and are marked "schematic". The supply row runs at 27 C at each
+corner's process.
 
 | row | limit | typ | slow | fast | netlist |
 |---|---|---|---|---|---|
-| function: locked frequency against 16 MHz, grid code (%) | ±3 | -0.028 | -1.842 | -1.780 | extracted |
-| lock: worst window from 12 us against the one ending at 28 us (%) | 0.1 | 0.00073 | 0.01052 | 0.00472 | extracted |
-| startup: the same with v_c starting at vdd (%) | 0.1 | 0.00577 | 0.01415 | 0.00062 | extracted |
-| drift: -40 C and 85 C against 27 C, fixed code (%) | ±0.5 | -0.236 (85 C) | -0.278 (-40 C) | -0.181 (85 C) | extracted |
-| drift at -40 C and at 85 C (%) | | -0.104, -0.236 | -0.278, -0.160 | -0.154, -0.181 | extracted |
-| supply: 1.32 V against 1.08 V, 27 C (%) | ±0.1 | -0.0050 | +0.0594 | -0.0728 | extracted |
+| function: locked frequency against 16 MHz, grid code (%) | ±3 | -0.525 | +0.691 | +1.622 | extracted |
+| lock: worst window from 12 us against the one ending at 28 us (%) | 0.1 | 0.00077 | 0.01211 | 0.01237 | extracted |
+| startup: the same with v_c starting at vdd (%) | 0.1 | 0.00755 | 0.01467 | 0.00148 | extracted |
+| drift: -40 C and 85 C against 27 C, fixed code (%) | ±0.5 | -0.240 (85 C) | -0.247 (-40 C) | -0.170 (85 C) | extracted |
+| drift at -40 C and at 85 C (%) | | -0.097, -0.240 | -0.247, -0.182 | -0.088, -0.170 | extracted |
+| supply: 1.32 V against 1.08 V, 27 C (%) | ±0.1 | -0.0045 | +0.0790 | -0.0732 | extracted |
+| trim_range: spare beyond 16 MHz at code 0 and code 4095, smaller (%) | 3 min | 22.79 | 13.63 | 5.63 | model |
+| trim_confirm: 16 MHz inside the two grid codes around the trim (%) | 0 min | 0.524 | 0.941 | 1.797 | extracted |
+| model_agreement: model against transistors, worse code (%) | ±0.2 | -0.184 | -0.190 | +0.065 | model, extracted |
+| stability: loop phase margin, worst of -40, 27 and 85 C (deg) | 45 min | 52.39 | 60.93 | 47.17 | model |
+| drift_model: -40 C and 85 C at the trimmed code, stretch (%) | ±0.15 | -0.214 (missed) | -0.242 (missed) | -0.214 (missed) | model |
+| model drift at -40 C and at 85 C (%) | | -0.214, -0.125 | -0.242, -0.158 | -0.214, -0.124 | model |
 | ota_noise: 10 Hz to 100 kHz, input-referred (uVrms) | 30 | 22.39 | 20.25 | 23.75 | extracted |
 | ota_noise_slow_hot: slow at 85 C (uVrms) | 30 | | 27.80 | | extracted |
 | freq_noise: estimate from the OTA's .noise (ppm) | reported | 99.4 | 99.9 | 95.9 | extracted |
 | ota_offset: sigma of 30 seeds, raw (mV) | 2 | 0.555 | | | extracted |
 | ota_residual: mean ± 3 sigma of 30 seeds, chopped (mV) | ±0.2 | -0.144 to +0.163 | | | extracted |
 | chop_running_offset (mV) | ±0.2 | +0.009 | -0.055 | +0.058 | extracted |
-| supply_current at 1.2 V, logic excluded (uA) | 100 | 46.2 | | | extracted |
+| supply_current at 1.2 V, logic excluded (uA) | 100 | 46.1 | | | extracted |
 | charge_start_margin (ns) | 0.3 min | 0.514 | 0.718 | 0.416 | schematic |
 | charge_end_margin (ns) | 0.5 min | 1.590 | 2.060 | 1.350 | schematic |
 | booster1_phase_margin, booster on MC1 (deg) | 60 min | 64.16 | 65.34 | 65.18 | extracted |
@@ -71,48 +79,54 @@ at each corner's process.
 | bias_startup_leak, MS3 and MS4 against the core branch (%) | 1 max | 0.016 | 0.0002 | 0.59 | extracted |
 | bias_startup_slow, from 5 us after a 100 us ramp (%) | 20 max | 0.007 | 0.022 | 0.003 | schematic |
 | bias_startup_fast, from 5 us after a 1 us ramp (%) | 20 max | 0.74 | 11.9 | 4.15 | schematic |
-| trimmed and grid code | | 2535, 2560 | 1161, 1280 | 3805, 3840 | |
-| law's spare at code 0 and code 4095 (%) | | 38.3, 22.1 | 14.9, 35.2 | 69.8, 4.5 | |
-| locked frequency from power-up (MHz) | | 15.9955 | 15.7052 | 15.7152 | extracted |
-| time to stay within 0.1%, from power-up (us) | | 5.61 | 8.34 | 5.68 | extracted |
-| time to stay within 0.1%, from v_c at vdd (us) | | 5.99 | 8.44 | 6.86 | extracted |
-| clk_out periods after 12 us, rms and extremes against their mean (%) | | 6.18, -10.2 to +10.8 | 3.29, -8.8 to +4.9 | 11.62, -24.8 to +20.0 | extracted |
-| shortest clk_out period after 12 us (ns) | | 56.11 | 58.11 | 47.87 | extracted |
-| lowest v_f after 12 us (V) | | 0.194 | 0.193 | 0.180 | extracted |
-| booster crossover, MC1 and MC2 (MHz) | | 0.88, 0.93 | 1.08, 1.17 | 0.72, 0.75 | extracted |
-| bias cell time to 90%, 100 us and 1 us ramps (us) | | 79.2, 0.57 | 73.6, 0.66 | 76.1, 0.56 | schematic |
-| CPU time of the 28.1 us loop run (s) | | 1472 | 1453 | 1507 | |
+| logic_bench: failures of the modulator and chop count | 0 | 0 | | | RTL |
+| logic_reset: unknown output bits in reset | 0 | 0 | | | RTL |
+| logic_slack: worst setup or hold slack, slow and fast (ns) | 0 min | 0.105 | | | routed |
+| logic_route: violations after detailed routing | 0 | 0 | | | routed |
+| model's trimmed code and grid code | | 2516, 2560 | 1091, 1024 | 3711, 3584 | model |
+| confirm codes, model and transistors (MHz) | | 2304: 16.4730, 16.4615; 2560: 15.8869, 15.9162 | 1024: 16.1197, 16.1505; 1280: 15.6388, 15.6575 | 3584: 16.2980, 16.2874; 3840: 15.6823, 15.6850 | model, extracted |
+| measured phase margin on the model, -40, 27, 85 C (deg) | | 52.20, 54.71, 57.08 | 60.83, 62.11, 63.25 | 47.06, 49.80, 52.42 | model |
+| loop crossing on the model, -40, 27, 85 C (kHz) | | 477, 436, 397 | 343, 330, 314 | 574, 522, 474 | model |
+| locked frequency from power-up (MHz) | | 15.9160 | 16.1106 | 16.2595 | extracted |
+| time to stay within 0.1%, from power-up (us) | | 5.63 | 8.26 | 6.47 | extracted |
+| time to stay within 0.1%, from v_c at vdd (us) | | 6.01 | 6.47 | 7.79 | extracted |
+| clk_out periods after 12 us, rms and extremes against their mean (%) | | 6.22, -10.3 to +11.0 | 3.30, -5.3 to +4.9 | 17.20, -23.8 to +25.9 | extracted |
+| shortest clk_out period after 12 us (ns) | | 56.38 | 58.80 | 46.95 | extracted |
+| lowest v_f after 12 us (V) | | 0.195 | 0.199 | 0.177 | extracted |
+| segment weights R1, R2, R3 at 27 C (kOhm) | | 35.43, 29.08, 0.154 | 38.34, 31.84, 0.170 | 32.21, 26.33, 0.132 | model's block runs |
+| switch leakage at 85 C, summed over R_REF's switches (pA) | | 204 | 23 | 824 | model's block runs |
+| model's 1 ms record at the trimmed code: worst 16-clock window (%) | | 1.14 | 0.94 | 2.81 | model |
+| timing error over a UART frame and over 1 ms against 16 MHz (ns) | | 77, 67 | 57, 88 | 152, 138 | model |
 
-The settle times count from the supply ramp (loop) and from the supply step
-with rst_n released at 1.5 us (startup). The drift row is the larger of the
-two ends. At the grid code the loop runs 1.8% below 16 MHz at slow and fast,
-since the per-period law in `hulrc/trim.py` leaves out the loop's response
-to the bitstream and the charge transfer's own terms, which the model will
-carry. The supply row read +0.116% at slow before the dummy switches
-beside R2 took back the switches' channel charge (Design failures, supply
-row at slow after the slower chopper).
+The supply bench trims at 1.2 V, so at fast its grid code is 3840 (trim
+3713), while the loop, drift and confirm benches trim at 1.32 V and run
+3584 (trim 3711). Both codes lie within two codes of the midpoint between
+the grid codes. The function row follows the grid. The trimmed code lies
+within half a grid step (128 codes, about 1.6%) of the grid code, and the
+loop then moves by the drift from 27 C to the corner's temperature. At typ
+the loop from power-up (15.9160 MHz at 2560) is within 0.002% of the confirm
+run at the same code and temperature (15.9162 MHz).
 
-The cold end at slow splits as follows, from the block runs that the drift
-bench makes at each temperature and the per-period law at code 1280 (CI run
-of commit 6a759dc, whose drift figures differ from the table's by 0.003% at
-most). R_REF alone moves the law by -0.223% from 27 to -40 C and the other
-blocks (C_S, C_F, V_REF) by +0.021%, so the law gives -0.202% and the loop
-runs 0.075% below it. On the fixed-clock bench the chopper term at slow
-falls from 0.208% to 0.167% between 27 and -40 C (commit d843dd5, before
-the R2 dummies), which is about half of that remainder. At typ the hot end
-splits into -0.148% of R_REF, -0.009% of the other blocks and -0.076% of the
-loop beyond the law.
+The stretch row drift_model is missed at every corner and gates nothing.
+The model's drift puts its cold end at -0.21 to -0.24%, while the drift bench
+on transistors puts the cold end at -0.09 to -0.25% and the hot end lower,
+so the model's temperature law does not yet follow the transistors'. The
+model's agreement with the transistors at 27 C is within the row at every
+corner, but at -0.184% (typ) and -0.190% (slow) it is far from the plan's
+0.05%, and runs with the chopper held static put most of it in the chopper
+term (Design failures, model against transistors). Both are listed in
+`signoff/pending`.
 
-The whole `.ci/run` took 3061 s of wall time on 8 cores and about 22,400 s
-of CPU (372 minutes user, 1.2 minutes system). That is within the
-60-minute limit of the CI but over the specification's 30-minute aim, which
-is listed in `signoff/pending`. The 28.1 us loop and
-startup runs and the 10 us near-lock runs took 18,440 s of it (82%), and a
-near-lock run took 500 to 660 s. The CI run of commit 6a759dc had taken
-6626 s and 48,300 s of CPU on the same machine. Two changes made the
-difference (Design failures, CI time with the extracted core). The chop
-count's four flops, 136 of the loop's 421 MOS, moved into the synthesised
-logic, and the runs stop just after the window that they read.
+The whole `.ci/run` took 6105 s of wall time on 8 cores and about 41,480 s
+of CPU (689 minutes user, 2.5 minutes system), with nothing else running on
+the machine. That is within the CI's limit of 120 minutes but over the
+specification's 30-minute aim and the plan's 60 minutes, and is listed in
+`signoff/pending`. The sign-off's spec check took 4744 s and its faults
+1287 s, most of that the planted R2 fault, which reruns the model bench at
+each corner one after another. The new CPU is the model's trim in each
+transistor bench (one fixed-clock run of 240 to 260 s and the block runs,
+about 380 s a trim), the model bench (1190 to 1350 s of ngspice CPU a
+corner), the six confirm runs and that fault.
 
 The drawn core on its own (`signoff run signoff/hulrc_core.toml`, same CI
 run, extracted): zero DRC errors, LVS match, 64275 um2, 2573 fF of wiring,
@@ -305,8 +319,9 @@ top rail, so clk_out runs at the VCO's top frequency (74 MHz at typ and 87 MHz
 at fast, from the VCO bench `benches/vco.sp`). After release the loop pulls in
 from the rail. The startup bench starts from a supply step with v_c at vdd
 and releases rst_n at 1.5 us, and the loop stays within 0.1% of its final
-frequency from 4.5 us (typ), 6.9 us (slow) and 5.4 us (fast) after the
-release (CI run of commit 6a759dc, extracted core). Logic on clk_out must be held off until then.
+frequency from 4.5 us (typ), 5.0 us (slow) and 6.3 us (fast) after the
+release (CI run of commit 0d68b11, extracted core). Logic on clk_out must be
+held off until then.
 
 ## Trim
 
@@ -377,6 +392,16 @@ point plus a 0.1 mV sine and the fundamental of the OTA's current taken over
 whole periods of the sine and the bitstream, and prints that margin beside the
 formula's.
 
+The transistor loop rings longer than the model. Started 33 mV off in v_c at
+typ and code 2560, the 16-clock windows ending at 5, 6, 7, 8 and 9 us read
+-0.85, +0.14, -0.043, +0.011 and -0.0025% against the one ending at 10 us on
+transistors (scratch near-lock runs by hand on commit 9fbf4ab), and -0.40,
++0.059, -0.008, +0.002 and -0.0003% on the model (scratch runs by hand on
+commit a097d0f). Some lag that the model
+leaves out, in the OTA or the VCO, is the likely cause, and a damping
+reading of the transistor windows suggests a margin nearer 40 to 45 degrees.
+That is an estimate and not a measurement, so it is listed.
+
 The model bench (`benches/model.py`) measures the parameters at -40, 27 and
 85 C, trims the model at 27 C, and prints the code range, the phase margin,
 the drift at the trimmed code, and a 1 ms record at the trimmed code, which
@@ -388,6 +413,14 @@ Every parameter but two comes from block runs at each temperature, and q_s and
 the chopper term are taken on a quadratic in temperature through the three
 fixed-clock runs at -40, 27 and 85 C. The curves go to `build/sweep`, and
 `benches/plot_sweep.py` draws them into `doc/plots/model_sweep.png`.
+
+The committed plot is from `make sweep SWEEP_CORNERS=typ` on commit 9aa8ac2,
+before R1 was lengthened (trimmed code 2550). The curve peaks at +0.001% at
+30 C and falls to -0.204% at -40 C and -0.129% at 85 C. At -25 and -30 C
+the OTA run reached its operating point only through ngspice's transient
+fallback, which finished. The slow and fast corners have not been swept.
+
+![model sweep at typ](doc/plots/model_sweep.png)
 
 ## Logic
 
