@@ -418,7 +418,13 @@ The committed plot is from `make sweep SWEEP_CORNERS=typ` on commit 9aa8ac2,
 before R1 was lengthened (trimmed code 2550). The curve peaks at +0.001% at
 30 C and falls to -0.204% at -40 C and -0.129% at 85 C. At -25 and -30 C
 the OTA run reached its operating point only through ngspice's transient
-fallback, which finished. The slow and fast corners have not been swept.
+fallback, which finished. At fast (`signoff sim benches/diagnostics.toml sweep
+--corner fast` on commit b99345f, trimmed code 3711) the curve peaks at
++0.0001% at 35 C and falls to -0.2135% at -40 C and -0.124% at 85 C, and it
+passes -0.054% at -5 C and -0.051% at 65 C. The slow sweep on the same
+commit was stopped at its -5, 0 and 5 C points, whose OTA runs fell back to
+a transient operating point and had run for over 11 minutes of CPU each, so
+the slow corner has no curve yet. The plot holds the typ curve only.
 
 ![model sweep at typ](doc/plots/model_sweep.png)
 
