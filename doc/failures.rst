@@ -367,6 +367,16 @@ OTA parameter run failed its operating point at ss -40 C
    slow and -40 C in the clean-clone CI of commit 0d68b11. The bench also
    refuses a log whose fallback did not finish.
 
+Block run in gmin stepping when hot
+   The block run holds two cores with their outputs and chopper nodes
+   left open, and at 85 C the singular matrix sent its operating point into
+   dynamic gmin stepping for 197 s of CPU at typ, in every drift and model
+   bench and in the planted R2 fault. The deck now sets rshunt to 1e12. In
+   `signoff sim signoff/hulrc.toml model --corner typ` on commit 79e6a7d
+   with this change, the run took 5 s and R_REF, V_REF and the capacitances
+   read within 3 ppm of the clean-clone CI of commit 0d68b11, whose trim
+   code (2516), code range and phase margin the bench repeated.
+
 Model against transistors
    The agreement row allows 0.2% and the plan aims at 0.05%. In the confirm
    bench of the clean-clone CI of commit 0d68b11 the model reads 0.070% high

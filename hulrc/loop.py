@@ -54,6 +54,9 @@ xchold vdd 0 0 phi 0 phi 0 phi pbias nsink pcas fref v_ref hold vc_hold hulrc_co
 xrhold vdd 0 hold sel low sel hulrc_rref
 xwhold hold 0 cparasitic c={{wire_vf}}
 
+* The two cores' outputs and chopper nodes float, and hot the singular matrix
+* sent the operating point into gmin stepping for 200 s of CPU; rshunt ends it
+.options rshunt=1e12
 .control
 option temp={temp}
 op

@@ -79,7 +79,8 @@ OTA_DECK = """* hulrc OTA of the core: Gm and offset in each static chop state, 
 vdd vdd 0 {{vdd}}
 xbias vdd 0 pbias nsink pcas fref hulrc_ota_bias
 xvref vdd 0 v_ref hulrc_vref
-vin v_f 0 {{vdd/4}}
+vin v_f_source 0 {{vdd/4}}
+rin v_f_source v_f 50k
 vhold v_c 0 dc {control:.5f} ac 1
 vchop chop 0 0
 vchopb chop_b 0 {{vdd}}
