@@ -12,10 +12,6 @@ from hulrc import loop, measure, params, sim  # noqa: E402
 TEMPERATURES = (-40.0, 27.0, 85.0)
 
 
-def tag(temp):
-    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
-
-
 def main():
     corner = sim.Corner()
 
@@ -24,8 +20,9 @@ def main():
     print(f"grid_code = {grid}")
 
     def one(temp):
-        blocks = loop.block_values(corner, temp, tag=f"drift_{tag(temp)}_blocks")
-        return loop.run_near_lock(corner, grid, blocks, f"drift_{tag(temp)}", temp=temp)
+        label = loop.temp_tag(temp)
+        blocks = loop.block_values(corner, temp, tag=f"drift_{label}_blocks")
+        return loop.run_near_lock(corner, grid, blocks, f"drift_{label}", temp=temp)
 
     # the three temperatures run side by side, each in its own folder
     with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
@@ -33,12 +30,13 @@ def main():
 
     frequency = {}
     for temp, result in results.items():
+        label = loop.temp_tag(temp)
         frequency[temp] = result["locked_hz"]
-        print(f"locked_mhz_{tag(temp)} = {result['locked_hz'] / 1e6:.6f}")
-        print(f"settle_error_pct_{tag(temp)} = {result['lock_error_pct']:.5f}")
-        print(f"cpu_s_{tag(temp)} = {result['cpu_s']:.1f}")
+        print(f"locked_mhz_{label} = {result['locked_hz'] / 1e6:.6f}")
+        print(f"settle_error_pct_{label} = {result['lock_error_pct']:.5f}")
+        print(f"cpu_s_{label} = {result['cpu_s']:.1f}")
         if result["seed_temp"] is not None:
-            print(f"the {tag(temp)} run started from the operating point at {result['seed_temp']:g} C as nodeset")
+            print(f"the {label} run started from the operating point at {result['seed_temp']:g} C as nodeset")
 
     cold, room, hot = (frequency[temp] for temp in TEMPERATURES)
     print(f"drift_cold_pct = {measure.error_pct(cold, room):.4f}")

@@ -12,10 +12,6 @@ from hulrc import loop, measure, model, params, sim, trim  # noqa: E402
 TEMPERATURES = (-40.0, 27.0, 85.0)
 
 
-def tag(temp):
-    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
-
-
 def main():
     corner = sim.Corner()
     if not model.BINARY.exists():
@@ -29,7 +25,7 @@ def main():
 
     # three temperatures side by side, each in its own folders
     def one(temp):
-        return params.measure_all(corner, temp, vdd, chop_code, f"model_{tag(temp)}")
+        return params.measure_all(corner, temp, vdd, chop_code, f"model_{loop.temp_tag(temp)}")
 
     with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
         measured = dict(zip(TEMPERATURES, pool.map(one, TEMPERATURES)))
@@ -38,7 +34,7 @@ def main():
 
     for temp in TEMPERATURES:
         block_values, charge = measured[temp]
-        label = tag(temp)
+        label = loop.temp_tag(temp)
         for name in ("r_out", "r_in", "c_s", "c_f", "v_ref", "q_s", "gm", "c_int", "offset", "chop_term"):
             print(f"{name}_{label} = {getattr(sets[temp], name):.6g}")
         print(f"vc_16mhz_{label} = {block_values.control_target:.5f}")
@@ -65,7 +61,7 @@ def main():
     margins = {temp: model.phase_margin_deg(sets[temp], code) for temp in TEMPERATURES}
     measured_margins = {temp: model.measured_margin(sets[temp], code) for temp in TEMPERATURES}
     for temp in TEMPERATURES:
-        label = tag(temp)
+        label = loop.temp_tag(temp)
         print(f"locked_mhz_{label} = {locked[temp].frequency / 1e6:.6f}")
         print(f"phase_margin_deg_{label} = {margins[temp]:.2f}")
         print(f"phase_margin_measured_deg_{label} = {measured_margins[temp].margin:.2f}")

@@ -23,12 +23,7 @@ def main():
     print(f"settle_error_pct = {result['lock_error_pct']:.5f}")
     print(f"vc_v = {result['vc_v']:.4f}")
     print(f"vf_min_v = {result['vf_min_v']:.4f}")
-    print(f"min_period_ns = {result['min_period_ns']:.3f}")
-    rms, low, high = result["period_spread_pct"]
-    print(f"period_rms_pct = {rms:.3f}")
-    print(f"period_low_pct = {low:.3f}")
-    print(f"period_high_pct = {high:.3f}")
-    print(f"cpu_s = {result['cpu_s']:.1f}")
+    loop.report_periods(result)
 
 
 if __name__ == "__main__":

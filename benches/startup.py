@@ -23,12 +23,7 @@ def main():
     initial = ".ic " + " ".join(f"v({node})={corner.vdd}" for node in nodes) + f" v(xtop.xvco.ring1)={corner.vdd}"
     result = loop.run_loop(corner, grid, name="startup", start="step", initial=initial)
     loop.report_lock(result)
-    print(f"min_period_ns = {result['min_period_ns']:.3f}")
-    rms, low, high = result["period_spread_pct"]
-    print(f"period_rms_pct = {rms:.3f}")
-    print(f"period_low_pct = {low:.3f}")
-    print(f"period_high_pct = {high:.3f}")
-    print(f"cpu_s = {result['cpu_s']:.1f}")
+    loop.report_periods(result)
 
 
 if __name__ == "__main__":

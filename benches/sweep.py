@@ -16,10 +16,6 @@ COLUMNS = ("temp", "locked_hz", "error_pct", "v_c", "v_f", "r_out", "r_in", "c_s
            "chop_term", "gm", "c_int")
 
 
-def tag(temp):
-    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
-
-
 def main():
     corner = sim.Corner()
     if not model.BINARY.exists():
@@ -29,9 +25,11 @@ def main():
 
     # fixed-clock runs at three temperatures only; q_s and the chopper term
     # between them come from the parabola through their three values
+    def anchor(temp):
+        return params.measure_all(corner, temp, vdd, chop_code, f"sweep_anchor_{loop.temp_tag(temp)}")
+
     with ThreadPoolExecutor(3) as pool:
-        anchors = dict(zip(ANCHORS, pool.map(
-            lambda temp: params.measure_all(corner, temp, vdd, chop_code, f"sweep_anchor_{tag(temp)}"), ANCHORS)))
+        anchors = dict(zip(ANCHORS, pool.map(anchor, ANCHORS)))
     q_s = [anchors[temp][1].q_s for temp in ANCHORS]
     chop_term = [anchors[temp][1].chop_term for temp in ANCHORS]
     room = params.to_params(anchors[27.0][0], q_s[1], chop_term[1], chop_code)
@@ -45,10 +43,10 @@ def main():
         if temp in anchors:
             block_values = anchors[temp][0]
         else:
-            block_values = params.block_set(corner, temp, vdd, f"sweep_{tag(temp)}")
+            block_values = params.block_set(corner, temp, vdd, f"sweep_{loop.temp_tag(temp)}")
         values = params.to_params(block_values, params.quadratic(ANCHORS, q_s, temp),
                                   params.quadratic(ANCHORS, chop_term, temp), chop_code)
-        locked = model.locked(values, code, loop.run_folder(corner, f"sweep_model_{tag(temp)}"))
+        locked = model.locked(values, code, loop.run_folder(corner, f"sweep_model_{loop.temp_tag(temp)}"))
         return values, locked
 
     with ThreadPoolExecutor(3) as pool:
@@ -62,7 +60,7 @@ def main():
         error = measure.error_pct(locked.frequency, room_hz)
         rows.append([temp, locked.frequency, error, locked.v_c, locked.v_f, values.r_out, values.r_in, values.c_s,
                      values.c_f, values.v_ref, values.q_s, values.chop_term, values.gm, values.c_int])
-        print(f"drift_pct_{tag(temp)} = {error:.4f}")
+        print(f"drift_pct_{loop.temp_tag(temp)} = {error:.4f}")
     with open(path, "w") as out:
         out.write(f"# written by benches/sweep.py: the model at {corner.name}, {vdd:g} V, code {code}; "
                   f"q_s and chop_term on a quadratic through {', '.join(f'{temp:g}' for temp in ANCHORS)} C\n")

@@ -260,6 +260,11 @@ def trimmed(corner, temp=27.0, vdd=None):
     return blocks, code, trim.grid_code(code)
 
 
+def temp_tag(temp):
+    """A temperature as the benches name their runs and figures: -40 C is m40."""
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
 def report(prefix, values):
     for key, value in values.items():
         print(f"{prefix}{key} = {value:.6g}")
@@ -274,6 +279,16 @@ def report_lock(result):
         print("the last windows are not settled within 0.1%")
     else:
         print(f"settle_us = {result['settle_s'] * 1e6:.3f}")
+
+
+def report_periods(result):
+    """clk_out's shortest period and its period spread, then the run's CPU, as the loop benches print them."""
+    print(f"min_period_ns = {result['min_period_ns']:.3f}")
+    rms, low, high = result["period_spread_pct"]
+    print(f"period_rms_pct = {rms:.3f}")
+    print(f"period_low_pct = {low:.3f}")
+    print(f"period_high_pct = {high:.3f}")
+    print(f"cpu_s = {result['cpu_s']:.1f}")
 
 
 def bench(name, main):

@@ -126,3 +126,16 @@ def test_merged_fingers_keep_their_fringe():
 def test_capacitor_nodes_in_a_flat_extraction():
     text, _, _ = netlist.merge_fingers((CASES / "fingers.spice").read_text())
     assert netlist.capacitor_nodes(text, "cell", "a", "xtop.xcore") == ["xtop.xcore.x7.1"]
+
+
+def test_temp_tag_names_cold_temperatures_with_m():
+    assert [loop.temp_tag(temp) for temp in (-40.0, -5.0, 0.0, 27.0, 85.0)] == ["m40", "m5", "0", "27", "85"]
+
+
+def test_report_periods_prints_the_spread_in_order(capsys):
+    loop.report_periods({"min_period_ns": 56.3771, "period_spread_pct": (6.2221, -10.27, 11.002), "cpu_s": 1437.64})
+    assert capsys.readouterr().out.splitlines() == [
+        "min_period_ns = 56.377", "period_rms_pct = 6.222", "period_low_pct = -10.270",
+        "period_high_pct = 11.002", "cpu_s = 1437.6"]
+    with pytest.raises(KeyError):
+        loop.report_periods({"min_period_ns": 56.4, "cpu_s": 1.0})

@@ -36,7 +36,7 @@ same supply.
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap
 wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
-Every figure below is from one `.ci/run` on a clean clone of commit 0d68b11
+Every figure below is from one `.ci/run` on a clean clone of commit f0c1e9b
 with an empty HOME. The loop benches (loop, startup, drift, supply, confirm),
 the OTA decks and the loop-gain bench simulate the drawn core from its
 extraction (capacitance, fingers merged) with every other block from its
@@ -57,9 +57,9 @@ corner's process.
 | trim_range: spare beyond 16 MHz at code 0 and code 4095, smaller (%) | 3 min | 22.79 | 13.63 | 5.63 | model |
 | trim_confirm: 16 MHz inside the two grid codes around the trim (%) | 0 min | 0.524 | 0.941 | 1.797 | extracted |
 | model_agreement: model against transistors, worse code (%) | ±0.2 | -0.184 | -0.190 | +0.065 | model, extracted |
-| stability: loop phase margin, worst of -40, 27 and 85 C (deg) | 45 min | 52.39 | 60.93 | 47.17 | model |
-| drift_model: -40 C and 85 C at the trimmed code, stretch (%) | ±0.15 | -0.214 (missed) | -0.242 (missed) | -0.214 (missed) | model |
-| model drift at -40 C and at 85 C (%) | | -0.214, -0.125 | -0.242, -0.158 | -0.214, -0.124 | model |
+| stability: loop phase margin, worst of -40, 27 and 85 C (deg) | 45 min | 52.40 | 61.25 | 47.18 | model |
+| drift_model: -40 C and 85 C at the trimmed code, stretch (%) | ±0.15 | -0.214 (missed) | -0.245 (missed) | -0.214 (missed) | model |
+| model drift at -40 C and at 85 C (%) | | -0.214, -0.125 | -0.245, -0.155 | -0.214, -0.124 | model |
 | ota_noise: 10 Hz to 100 kHz, input-referred (uVrms) | 30 | 22.39 | 20.25 | 23.75 | extracted |
 | ota_noise_slow_hot: slow at 85 C (uVrms) | 30 | | 27.80 | | extracted |
 | freq_noise: estimate from the OTA's .noise (ppm) | reported | 99.4 | 99.9 | 95.9 | extracted |
@@ -85,8 +85,8 @@ corner's process.
 | logic_route: violations after detailed routing | 0 | 0 | | | routed |
 | model's trimmed code and grid code | | 2516, 2560 | 1091, 1024 | 3711, 3584 | model |
 | confirm codes, model and transistors (MHz) | | 2304: 16.4730, 16.4615; 2560: 15.8869, 15.9162 | 1024: 16.1197, 16.1505; 1280: 15.6388, 15.6575 | 3584: 16.2980, 16.2874; 3840: 15.6823, 15.6850 | model, extracted |
-| measured phase margin on the model, -40, 27, 85 C (deg) | | 52.20, 54.71, 57.08 | 60.83, 62.11, 63.25 | 47.06, 49.80, 52.42 | model |
-| loop crossing on the model, -40, 27, 85 C (kHz) | | 477, 436, 397 | 343, 330, 314 | 574, 522, 474 | model |
+| measured phase margin on the model, -40, 27, 85 C (deg) | | 52.21, 54.72, 57.09 | 61.16, 62.12, 63.26 | 47.07, 49.81, 52.43 | model |
+| loop crossing on the model, -40, 27, 85 C (kHz) | | 477, 435, 397 | 344, 330, 314 | 574, 521, 473 | model |
 | locked frequency from power-up (MHz) | | 15.9160 | 16.1106 | 16.2595 | extracted |
 | time to stay within 0.1%, from power-up (us) | | 5.63 | 8.26 | 6.47 | extracted |
 | time to stay within 0.1%, from v_c at vdd (us) | | 6.01 | 6.47 | 7.79 | extracted |
@@ -96,7 +96,7 @@ corner's process.
 | segment weights R1, R2, R3 at 27 C (kOhm) | | 35.43, 29.08, 0.154 | 38.34, 31.84, 0.170 | 32.21, 26.33, 0.132 | model's block runs |
 | switch leakage at 85 C, summed over R_REF's switches (pA) | | 204 | 23 | 824 | model's block runs |
 | model's 1 ms record at the trimmed code: worst 16-clock window (%) | | 1.14 | 0.94 | 2.81 | model |
-| timing error over a UART frame and over 1 ms against 16 MHz (ns) | | 77, 67 | 57, 88 | 152, 138 | model |
+| timing error over a UART frame and over 1 ms against 16 MHz (ns) | | 77, 67 | 56, 85 | 152, 138 | model |
 
 The supply bench trims at 1.2 V, so at fast its grid code is 3840 (trim
 3713), while the loop, drift and confirm benches trim at 1.32 V and run
@@ -117,16 +117,18 @@ corner, but at -0.184% (typ) and -0.190% (slow) it is far from the plan's
 term (Design failures, model against transistors). Both are listed in
 `signoff/pending`.
 
-The whole `.ci/run` took 6105 s of wall time on 8 cores and about 41,480 s
-of CPU (689 minutes user, 2.5 minutes system), with nothing else running on
+The whole `.ci/run` took 5553 s of wall time on 8 cores and about 38,030 s
+of CPU (631 minutes user, 2.6 minutes system), with nothing else running on
 the machine. That is within the CI's limit of 120 minutes but over the
 specification's 30-minute aim and the plan's 60 minutes, and is listed in
-`signoff/pending`. The sign-off's spec check took 4744 s and its faults
-1287 s, most of that the planted R2 fault, which reruns the model bench at
-each corner one after another. The new CPU is the model's trim in each
-transistor bench (one fixed-clock run of 240 to 260 s and the block runs,
-about 380 s a trim), the model bench (1190 to 1350 s of ngspice CPU a
-corner), the six confirm runs and that fault.
+`signoff/pending`. The sign-off's spec check took 4346 s and its faults
+1135 s, most of that the planted R2 fault, which reruns the model bench at
+each corner one after another. Read from that run's bench logs, the CPU goes
+to the power-up runs (loop and startup, 1440 to 1860 s a run, six runs), the
+21 near-lock runs of the drift, supply and confirm benches (510 to 660 s a
+run), the model's trim in each of the fifteen transistor bench-corners (one
+fixed-clock run of 250 to 290 s, a VCO ramp of 65 to 95 s and the block runs),
+and the model bench (about 1080 s of ngspice CPU a corner).
 
 The drawn core on its own (`signoff run signoff/hulrc_core.toml`, same CI
 run, extracted): zero DRC errors, LVS match, 64275 um2, 2573 fF of wiring,
@@ -320,7 +322,7 @@ at fast, from the VCO bench `benches/vco.sp`). After release the loop pulls in
 from the rail. The startup bench starts from a supply step with v_c at vdd
 and releases rst_n at 1.5 us, and the loop stays within 0.1% of its final
 frequency from 4.5 us (typ), 5.0 us (slow) and 6.3 us (fast) after the
-release (CI run of commit 0d68b11, extracted core). Logic on clk_out must be
+release (CI run of commit f0c1e9b, extracted core). Logic on clk_out must be
 held off until then.
 
 ## Trim
