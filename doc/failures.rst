@@ -377,6 +377,18 @@ Block run in gmin stepping when hot
    read within 3 ppm of the clean-clone CI of commit 0d68b11, whose trim
    code (2516), code range and phase margin the bench repeated.
 
+Flow without yaml in a bare environment
+   A clean-clone ``.ci/run`` of commit b47f0dc under ``env -i`` (no
+   PYTHON_EXE) installed KLayout's module into build/venv and exported that
+   venv's Python as PYTHON_EXE. The OpenROAD flow reads PYTHON_EXE as well,
+   and its defaults script stopped on a missing yaml module, so the flow
+   bench gave no slack and no route figure. ``.ci/run`` now hands the
+   layout scripts their Python as KLAYOUT_PYTHON, leaves PYTHON_EXE unset
+   for the flow's /usr/bin/python3, and installs python3-yaml from apt. The
+   flow bench then met both rows in that clone with PYTHON_EXE unset
+   (``signoff sim signoff/hulrc.toml flow``, slack 0.1047 ns, no
+   violations).
+
 Model against transistors
    The agreement row allows 0.2% and the plan aims at 0.05%. In the confirm
    bench of the clean-clone CI of commit 0d68b11 the model reads 0.070% high

@@ -459,7 +459,7 @@ packages of `requirements.txt` when one is missing. `signoff` is the project's
 sign-off tool. It runs the benches at the
 corners and holds every figure to the specification, and only its last line
 `SIGNOFF PASS` means signed off. `.ci/run` installs the Python packages (with KLayout's
-module from PyPI where `$PYTHON_EXE` is not set), builds everything from source, runs the tests and then `signoff run` on each
+module from PyPI where `$PYTHON_EXE` is not set, and the flow's `python3-yaml` from apt), builds everything from source, runs the tests and then `signoff run` on each
 configuration in `signoff/`.
 
 The loop at the typical corner, from power-up, printing its frequency:
