@@ -43,8 +43,9 @@ extraction (capacitance, fingers merged) with every other block from its
 schematic, which the table marks "extracted". The model rows come from the
 real-number model, whose parameters come from block runs of the same
 netlists at the same corner. The phases and bias start-up decks hold no part
-of the core and are marked "schematic". The supply row runs at 27 C at each
-corner's process.
+of the core and are marked "schematic". The supply, trim_range, trim_confirm
+and model_agreement rows run at 27 C with each corner's process, supply and
+passives.
 
 | row | limit | typ | slow | fast | netlist |
 |---|---|---|---|---|---|
@@ -400,9 +401,11 @@ typ and code 2560, the 16-clock windows ending at 5, 6, 7, 8 and 9 us read
 transistors (scratch near-lock runs by hand on commit 9fbf4ab), and -0.40,
 +0.059, -0.008, +0.002 and -0.0003% on the model (scratch runs by hand on
 commit a097d0f). Some lag that the model
-leaves out, in the OTA or the VCO, is the likely cause, and a damping
-reading of the transistor windows suggests a margin nearer 40 to 45 degrees.
-That is an estimate and not a measurement, so it is listed.
+leaves out, in the OTA or the VCO, is the likely cause. At typ, 27 C a
+damping reading of the transistor windows suggests a margin nearer 40 to 45
+degrees; at the fast process and at -40 C the transistor loop rings longer,
+so its margin there is lower. That is an estimate and not a measurement, so
+it is listed.
 
 The model bench (`benches/model.py`) measures the parameters at -40, 27 and
 85 C, trims the model at 27 C, and prints the code range, the phase margin,
